@@ -1,0 +1,1 @@
+"""Sizing, measurement and trim code of the saltune lowpass."""
