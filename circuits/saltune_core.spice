@@ -1,0 +1,24 @@
+.subckt saltune_core inp inn outp outn vcm duty ibias vdd vss
+* Tow-Thomas lowpass. R3 is crossed from int2's outputs to int1's inputs in
+* place of an inverter, and RQ closes int1 on itself.
+
+* PHASES
+XBUF duty vss vss vdd vdd dutyb sky130_fd_sc_hd__buf_4
+XNO dutyb p1 p1b p2 p2b vdd vss nonoverlap
+
+* REFERENCES
+XB ibias vbn vdd vss bias
+XV vcm vdd vss vcm_ref
+
+* INTEGRATORS
+X1 inp inn outn outp bpp bpn bpp bpn p1 p1b p2 p2b vcm vbn vdd vss int1
+X2 bpp bpn outp outn p1 p1b p2 p2b vcm vbn vdd vss int2
+
+* WIRING
+* Each phase line runs about 1 mm past both integrators' gate rows, 0.1 fF/um.
+CWP1 p1 vss 100f
+CWP1B p1b vss 100f
+CWP2 p2 vss 100f
+CWP2B p2b vss 100f
+CWD dutyb vss 20f
+.ends

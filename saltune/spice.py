@@ -1,0 +1,100 @@
+"""Running ngspice from the benches that write their own decks."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+COMBINED_LIB = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+# Leaf blocks, as signoff lists them, and the levels above them.
+LEAVES = ["tgate", "cint", "ota", "cmfb", "bias", "vcm_ref", "nonoverlap"]
+KIT_CELLS = ["sky130_fd_sc_hd__buf_4"]
+LEVELS = ["sw2r", "int1", "int2", "saltune_core"]
+KIT_CELL_SPICE = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# Lines of a log that void a run.
+FATAL = re.compile(r"^\s*(error|fatal)\b|simulation interrupted|aborted|timestep too small|"
+                   r"singular matrix|could not find a valid modelname|unknown subckt|"
+                   r"no such vector|gmin stepping failed.*\n.*source stepping failed",
+                   re.IGNORECASE | re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The run's corner, from signoff's environment or given by hand."""
+
+    def __init__(self, name=None, process=None, vdd=None, temp=None, res=None, cap=None, seed=None):
+        env = os.environ
+        self.name = name or env.get("SIGNOFF_CORNER", "tt")
+        self.process = process or env.get("SIGNOFF_PROCESS", "tt")
+        self.vdd = float(vdd if vdd is not None else env.get("SIGNOFF_VDD", 1.8))
+        self.temp = float(temp if temp is not None else env.get("SIGNOFF_TEMP", 27))
+        self.res = res or env.get("SIGNOFF_RES", "nom")
+        self.cap = cap or env.get("SIGNOFF_CAP", "nom")
+        self.seed = seed if seed is not None else (env.get("SIGNOFF_SEED") or None)
+        self.header = env.get("SIGNOFF_HEADER")
+        self.netlist = env.get("SIGNOFF_NETLIST")
+        self.workdir = Path(env.get("SIGNOFF_DIR", ROOT / "build/run" / self.name))
+
+    def preamble(self, temp=None, vdd=None):
+        """Models, leaf cells and the levels above, with an optional override
+        of temperature and supply (the trim runs at 27 C and 1.8 V)."""
+        lines = []
+        if self.header:
+            lines.append(f".include {self.header}")
+            lines.append(f".include {self.netlist}")
+        else:
+            if self.res != "nom" or self.cap != "nom":
+                raise SimulationError("res and cap corners need signoff's header; run through signoff sim")
+            lines.append(f".lib {COMBINED_LIB} {self.process}")
+            lines.append(f".temp {self.temp:g}")
+            lines.append(f".param vdd={self.vdd:g}")
+            for leaf in LEAVES:
+                lines.append(f".include {ROOT / 'circuits' / (leaf + '.spice')}")
+            lines.append(f".include {KIT_CELL_SPICE}")
+        for level in LEVELS:
+            lines.append(f".include {ROOT / 'circuits' / (level + '.spice')}")
+        if temp is not None:
+            lines.append(f".temp {temp:g}")
+        if vdd is not None:
+            lines.append(f".param vdd={vdd:g}")
+        return lines
+
+
+def run(deck, workdir, name):
+    """Write and run one deck in batch mode; return the log text.
+
+    A non-zero exit, a fatal line in the log or a missing output voids the run.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
+    deck_path = workdir / f"{name}.sp"
+    log_path = workdir / f"{name}.log"
+    deck_path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log = result.stdout
+    log_path.write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited with {result.returncode} on {deck_path}; see {log_path}")
+    match = FATAL.search(log)
+    if match:
+        raise SimulationError(f"ngspice reported '{match.group(0).strip()}' on {deck_path}; see {log_path}")
+    return log
+
+
+def measures(log):
+    """name = value pairs that .meas and echo printed."""
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)\s*$", line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    return found
