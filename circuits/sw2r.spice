@@ -1,4 +1,4 @@
-.subckt sw2r ap an bp bn p1 p1b p2 p2b vcm vss lu=30 wn=20 wp=20 wpark=2
+.subckt sw2r ap an bp bn p1 p1b p2 p2b vcm vss lu=30 wn=37.7 wp=18.9 wpark=1.3
 * Each resistor is a chain of equal units, R1 four and R2 nine, so R2/R1 = 9/4
 * holds in every branch and the units can sit in common centroid. Units are
 * 2.85 um wide, the kit's standard width at or above 2 um.

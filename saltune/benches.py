@@ -1,0 +1,242 @@
+"""Command benches that write their own decks: code range, trimmed cutoff
+and the whole filter's sine test at the trimmed code."""
+
+import argparse
+import sys
+import time
+
+import re
+
+import numpy as np
+
+from . import biquad, filterdeck, fixture, loopbench, rampslope, spectrum, spice, transient, trim
+
+TARGET = 500e3
+TRIM_TEMP = 27
+TRIM_VDD = 1.8
+CODES = 16
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def trimmed(corner):
+    """Production trim at 27 C and 1.8 V: the code and its ramp-slope rates."""
+    found = {}
+
+    def measure(code):
+        found[code] = rampslope.evaluate(corner, code, TRIM_TEMP, TRIM_VDD, tag=f"trim_code{code}")
+        return found[code]["f3db"]
+
+    code, f_code, _ = trim.binary_search_code(measure, TARGET, bits=4)
+    return code, found[code]
+
+
+def code_range(corner):
+    cutoffs = []
+    for code in range(CODES):
+        result = rampslope.evaluate(corner, code, tag=f"code{code}")
+        cutoffs.append(result["f3db"])
+        say(f"f_code{code}_khz", result["f3db"] / 1e3)
+    steps = [(upper / lower - 1) * 100 for lower, upper in zip(cutoffs, cutoffs[1:])]
+    say("max_step_pct", max(abs(step) for step in steps))
+    say("min_step_pct", min(steps))
+
+
+def cutoff(corner):
+    code, rates = trimmed(corner)
+    now = rampslope.evaluate(corner, code, tag="measure")
+    report = trim.trim_report(code, rates["f3db"], now["f3db"], TARGET)
+    say("f_khz", now["f3db"] / 1e3)
+    say("code", code)
+    say("residue_pct", report["residue_pct"])
+    say("drift_pct", report["drift_pct"])
+
+
+def filter_sine(corner):
+    code, rates = trimmed(corner)
+    gains = filterdeck.sine_gains(corner, code)
+    model = (biquad.gain_db(500e3, rates["r3"], rates["r3"], rates["rq"], rates["r2"])
+             - biquad.gain_db(100e3, rates["r3"], rates["r3"], rates["rq"], rates["r2"]))
+    say("code", code)
+    say("gain_100k_db", gains[100e3])
+    say("gain_500k_db", gains[500e3])
+    say("rel_gain_500k_db", gains[500e3] - gains[100e3])
+    say("biquad_rel_gain_500k_db", float(model))
+    say("biquad_error_db", gains[500e3] - gains[100e3] - float(model))
+
+
+def filter_step(corner):
+    vcm = corner.vdd / 2
+    step, at, stop = 0.2, 0.6e-6, 3.6e-6
+    sources = [
+        f"VSP inp_s 0 PWL(0 {vcm:g} {at:g} {vcm:g} {at + 1e-9:g} {vcm + step / 2:g})",
+        f"VSN inn_s 0 PWL(0 {vcm:g} {at:g} {vcm:g} {at + 1e-9:g} {vcm - step / 2:g})",
+    ]
+    data = filterdeck.run(corner, filterdeck.MID_CODE, sources, stop, "step")
+    before = (at - 4 * fixture.PERIOD, at)
+    after = (stop - 6 * fixture.PERIOD, stop)
+    say("gain_db", transient.step_gain_db(data["time"], data["vin"], data["vout"], before, after))
+
+
+def hd3(corner):
+    vcm = corner.vdd / 2
+    amplitude, frequency, start = 0.2, 125e3, 5e-6
+    sources = [
+        f"VSP inp_s 0 SIN({vcm:g} {amplitude / 2:g} {frequency:g})",
+        f"VSN inn_s 0 SIN({vcm:g} {-amplitude / 2:g} {frequency:g})",
+    ]
+    stop = start + 1 / frequency
+    data = filterdeck.run(corner, filterdeck.MID_CODE, sources, stop, "hd3")
+    say("hd3_dbc", spectrum.hd3_dbc(data["time"], data["vout"], frequency, start))
+    say("input_hd3_dbc", spectrum.hd3_dbc(data["time"], data["vin"], frequency, start))
+    say("out_amplitude_v", spectrum.harmonic_amplitude(data["time"], data["vout"], frequency, start))
+
+
+SETTLED_V = 0.01
+
+
+def _settled(data, since):
+    signals = {name: data[name] for name in ("vout", "cmout", "dbp", "cmbp")}
+    return transient.settle_time(data["time"], signals, since, SETTLED_V) * 1e6
+
+
+def startup(corner):
+    vdd = corner.vdd
+    vcm = vdd / 2
+    ramp_start, ramp_stop, stop = 0.1e-6, 1.1e-6, 8e-6
+    supplies = [
+        "* SUPPLY RAMP",
+        f"VDD vdd 0 PWL(0 0 {ramp_start:g} 0 {ramp_stop:g} {vdd:g})",
+        f"IB vdd ibias PWL(0 0 {ramp_start:g} 0 {ramp_stop:g} 10u)",
+        "RIB vdd ibias 1Meg",
+    ]
+    sources = [
+        f"VSP inp_s 0 PWL(0 0 {ramp_start:g} 0 {ramp_stop:g} {vcm:g})",
+        f"VSN inn_s 0 PWL(0 0 {ramp_start:g} 0 {ramp_stop:g} {vcm:g})",
+    ]
+    data = filterdeck.run(corner, filterdeck.MID_CODE, sources, stop, "startup", vdd_lines=supplies,
+                          reset_release=ramp_stop + 0.1e-6)
+    say("settle_us", _settled(data, ramp_start))
+
+
+def restart(corner):
+    vcm = corner.vdd / 2
+    low, release, stop = 0.5e-6, 2.5e-6, 8.5e-6
+    points = f"PWL(0 {vcm:g} {low:g} {vcm:g} {low + 10e-9:g} 0 {release:g} 0 {release + 1e-9:g} {vcm:g})"
+    sources = [f"VSP inp_s 0 {points}", f"VSN inn_s 0 {points}"]
+    data = filterdeck.run(corner, filterdeck.MID_CODE, sources, stop, "restart")
+    say("recover_us", _settled(data, release))
+
+
+def loop(corner):
+    found = loopbench.run(corner)
+    for (name, mode, phase), (unity, margin) in sorted(found.items()):
+        say(f"{name}_{mode}_{phase}_pm_deg", margin)
+        say(f"{name}_{mode}_{phase}_ugf_mhz", unity / 1e6)
+    say("pm_opamp_deg", min(margin for (name, mode, phase), (unity, margin) in found.items() if mode == "dm"))
+    say("pm_cmfb_deg", min(margin for (name, mode, phase), (unity, margin) in found.items() if mode == "cm"))
+
+
+SW2R_HALF_SLOTS = (0, 1, 2, 31, 32)
+RATIO = 9 / 4
+
+
+def _branches():
+    """Unit length and gate widths of each branch, read from the integrator."""
+    text = (spice.ROOT / "circuits/int1.spice").read_text()
+    found = {}
+    for name in ("XRIN", "XR3", "XRQ"):
+        line = re.search(rf"^{name}\s.*$", text, re.MULTILINE)
+        if not line:
+            raise ValueError(f"circuits/int1.spice has no branch {name}")
+        values = dict(re.findall(r"(\w+)=([\d.]+)", line.group(0)))
+        found[name[1:].lower()] = {key: float(values[key]) for key in ("lu", "wn", "wp")}
+    return found
+
+
+def _ron_deck(corner, branches):
+    vdd = corner.vdd
+    vcm = vdd / 2
+    lines = ["* saltune gate on-resistance against R1"]
+    lines += corner.preamble()
+    lines.append(f"VDD vdd 0 {vdd:g}")
+    lines.append(f"VCM vcm 0 {vcm:g}")
+    for name, branch in branches.items():
+        for label, offset in (("lo", -0.05), ("hi", 0.05)):
+            node = f"{name}{label}"
+            lines += [
+                f"VA{node} a{node} 0 {vcm + offset + 0.0005:g}",
+                f"VB{node} b{node} 0 {vcm + offset - 0.0005:g}",
+                f"XG{node} a{node} b{node} vdd 0 vcm tgate wn={branch['wn']:g} wp={branch['wp']:g}",
+            ]
+        chain = [f"r{name}{index}" for index in range(4)]
+        lines.append(f"VR{name} {chain[0]} 0 1")
+        nodes = chain + [f"r{name}e"]
+        for index in range(4):
+            lines.append(f"XR{name}{index} {nodes[index]} {nodes[index + 1]} 0 sky130_fd_pr__res_high_po "
+                         f"W=2.85 L={branch['lu']:g}")
+        lines.append(f"VE{name} r{name}e 0 0")
+    lines += [".control", "op"]
+    for name in branches:
+        lines.append(f"echo r1_{name} = $&(1/i(ve{name}))")
+        for label in ("lo", "hi"):
+            lines.append(f"echo ron_{name}{label} = $&(0.001/abs(i(va{name}{label})))")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sw2r(corner):
+    branches = _branches()
+    log = spice.run(_ron_deck(corner, branches), corner.workdir / "ron", "ron")
+    values = spice.measures(log)
+    worst = 0.0
+    for name in branches:
+        r1 = values[f"r1_{name}"]
+        ron = max(values[f"ron_{name}lo"], values[f"ron_{name}hi"])
+        say(f"ron_{name}_ohm", ron)
+        say(f"ron_{name}_pct_r1", 100 * ron / r1)
+        worst = max(worst, 100 * ron / r1)
+    say("ron_pct_r1", worst)
+
+    rates = {n: rampslope.evaluate(corner, 8, tag=f"slots{n}", half_slots=n) for n in SW2R_HALF_SLOTS}
+    error = 0.0
+    for branch in ("r2", "r3", "rq"):
+        for n in SW2R_HALF_SLOTS[1:]:
+            ratio = rates[n][branch] / rates[0][branch]
+            ideal = 1 + n / 32 * (RATIO - 1)
+            say(f"g{n}_{branch}_ratio", ratio)
+            say(f"g{n}_{branch}_error_pct", 100 * (ratio / ideal - 1))
+            error = max(error, abs(100 * (ratio / ideal - 1)))
+    say("ratio_error_pct", error)
+
+
+BENCHES = {"code_range": code_range, "cutoff": cutoff, "filter_sine": filter_sine,
+           "filter_step": filter_step, "hd3": hd3, "startup": startup, "restart": restart,
+           "loop": loop, "sw2r": sw2r}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    args = parser.parse_args(argv)
+    corner = spice.Corner()
+    start = time.process_time()
+    try:
+        BENCHES[args.bench](corner)
+    except (spice.SimulationError, ValueError, RuntimeError, FileNotFoundError) as error:
+        print(f"{args.bench} failed: {error}", file=sys.stderr)
+        return 1
+    say("cpu_s", time.process_time() + _children_cpu() - start)
+    return 0
+
+
+def _children_cpu():
+    import resource
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,99 @@
+"""Deck pieces shared by the benches that write their own decks."""
+
+from .spice import ROOT
+
+PERIOD = 100e-9             # switching period, 16 clocks of 160 MHz
+CLOCK_PERIOD = 6.25e-9
+SOURCE_OHMS = 100           # signal source impedance, each side
+CLOCK_OHMS = 50
+LOAD_FARADS = 2e-12         # output load, each side
+GENERATOR = ROOT / "build/logic/duty_gen.vvp"
+
+
+def supplies(vdd):
+    return [
+        "* SUPPLY AND BIAS",
+        f"VDD vdd 0 {vdd:g}",
+        "IB vdd ibias 10u",
+        "RIB vdd ibias 1Meg",
+    ]
+
+
+def generator(code, vdd, reset_release=20e-9):
+    """160 MHz clock through 50 Ohm, the duty generator in Icarus, and its
+    bridge into the kit's buf_4, which the design itself contains."""
+    if not GENERATOR.exists():
+        raise FileNotFoundError(f"{GENERATOR} is missing; run make logic")
+    bits = [(code >> bit) & 1 for bit in range(4)]
+    lines = [
+        "* DUTY GENERATOR",
+        f"VCLK clks 0 PULSE(0 {vdd:g} 0 0.2n 0.2n {CLOCK_PERIOD / 2 - 0.2e-9:.4g} {CLOCK_PERIOD:.4g})",
+        f"RCLK clks clk {CLOCK_OHMS}",
+        "CCLK clk 0 5f",
+        f"VRST rst_n 0 PWL(0 0 {reset_release:.6g} 0 {reset_release + 0.2e-9:.6g} {vdd:g})",
+    ]
+    for bit, value in enumerate(bits):
+        lines.append(f"VC{bit} code{bit} 0 {vdd * value:g}")
+    lines += [
+        # Icarus takes a vector port most significant bit first
+        "AIN [clk rst_n code3 code2 code1 code0] [clk_d rst_d c3_d c2_d c1_d c0_d] adc_in",
+        f".model adc_in adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p)",
+        "AGEN [clk_d rst_d c3_d c2_d c1_d c0_d] [duty_d] duty_gen",
+        f'.model duty_gen d_cosim simulation="ivlng" sim_args=["{GENERATOR}"] delay=1p',
+        "AOUT [duty_d] [duty] dac_out",
+        f".model dac_out dac_bridge(out_low=0 out_high={vdd:g} t_rise=0.1n t_fall=0.1n)",
+    ]
+    return lines
+
+
+def pulse_duty(half_slots, vdd):
+    """A duty pulse of a whole number of half slots from a 50 Ohm source with
+    0.2 ns edges, in place of the generator, for block benches."""
+    width = half_slots * PERIOD / 32
+    if half_slots <= 0:
+        source = "VDUTY dutys 0 0"
+    elif half_slots >= 32:
+        source = f"VDUTY dutys 0 {vdd:g}"
+    else:
+        source = f"VDUTY dutys 0 PULSE(0 {vdd:g} 5n 0.2n 0.2n {width - 0.2e-9:.6g} {PERIOD:.6g})"
+    return ["* DUTY PULSE", source, f"RDUTY dutys duty {CLOCK_OHMS}"]
+
+
+def phases(duty="duty"):
+    """The core's phase path, as saltune_core has it."""
+    return [
+        "* PHASES",
+        f"XBUF {duty} 0 0 vdd vdd dutyb sky130_fd_sc_hd__buf_4",
+        "XNO dutyb p1 p1b p2 p2b vdd 0 nonoverlap",
+        "CWP1 p1 0 100f",
+        "CWP1B p1b 0 100f",
+        "CWP2 p2 0 100f",
+        "CWP2B p2b 0 100f",
+        "CWD dutyb 0 20f",
+        "* REFERENCES",
+        "XB ibias vbn vdd 0 bias",
+        "XV vcm vdd 0 vcm_ref",
+    ]
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def steps(name, node_p, node_n, vcm, levels, edge=1e-9):
+    """A differential source through 100 Ohm per side. levels lists
+    (time, dv) pairs: from that time on the pair sits at vcm +- dv/2,
+    reached by an edge of 1 ns. It starts at vcm."""
+    points_p = [(0.0, vcm)]
+    points_n = [(0.0, vcm)]
+    dv_now = 0.0
+    for time, dv in levels:
+        points_p += [(time, vcm + dv_now / 2), (time + edge, vcm + dv / 2)]
+        points_n += [(time, vcm - dv_now / 2), (time + edge, vcm - dv / 2)]
+        dv_now = dv
+    return [
+        f"V{name}P {name}sp 0 {pwl(points_p)}",
+        f"R{name}P {name}sp {node_p} {SOURCE_OHMS}",
+        f"V{name}N {name}sn 0 {pwl(points_n)}",
+        f"R{name}N {name}sn {node_n} {SOURCE_OHMS}",
+    ]

@@ -1,0 +1,96 @@
+"""Branch conductances of both integrators from ramp slopes, at one code."""
+
+from . import biquad, fixture, ramp, spice, wrdata
+
+STEP = 0.1                  # differential step, V
+SETTLE = 3                  # periods before the first window
+WINDOW = 4                  # periods per half window; the first is skipped
+
+# Half windows, in periods from the start: branch, sign.
+INT1 = [("r3", +1), ("r3", -1), ("rq", +1), ("rq", -1)]
+INT2 = [("r2", +1), ("r2", -1)]
+
+
+def _bounds(index):
+    start = (SETTLE + index * WINDOW) * fixture.PERIOD
+    return start, start + WINDOW * fixture.PERIOD
+
+
+def deck(corner, code, temp=None, vdd=None, half_slots=None):
+    vdd = corner.vdd if vdd is None else vdd
+    vcm = vdd / 2
+    stop = _bounds(len(INT1))[0]
+    levels = {"r3": [], "rq": [], "r2": []}
+    for schedule in (INT1, INT2):
+        for index, (branch, sign) in enumerate(schedule):
+            start, end = _bounds(index)
+            levels[branch] += [(start, sign * STEP), (end, 0.0)]
+    for branch in levels:
+        merged = []
+        for time, dv in levels[branch]:
+            if merged and abs(merged[-1][0] - time) < 1e-15:
+                merged[-1] = (time, dv)
+            else:
+                merged.append((time, dv))
+        levels[branch] = merged
+
+    what = f"code {code}" if half_slots is None else f"{half_slots} half slots"
+    lines = [f"* saltune ramp slopes at {what}"]
+    lines += corner.preamble(temp=temp, vdd=vdd)
+    lines += fixture.supplies(vdd)
+    if half_slots is None:
+        lines += fixture.generator(code, vdd)
+    else:
+        lines += fixture.pulse_duty(half_slots, vdd)
+    lines += fixture.phases()
+    lines += [
+        "* INTEGRATORS",
+        "X1 inp inn fp fn qp qn o1p o1n p1 p1b p2 p2b vcm vbn vdd 0 int1",
+        "X2 ap an o2p o2n p1 p1b p2 p2b vcm vbn vdd 0 int2",
+        f"CLP o2p 0 {fixture.LOAD_FARADS:g}",
+        f"CLN o2n 0 {fixture.LOAD_FARADS:g}",
+        "* BRANCH SOURCES",
+    ]
+    lines += fixture.steps("SI", "inp", "inn", vcm, [])
+    lines += fixture.steps("SF", "fp", "fn", vcm, levels["r3"])
+    lines += fixture.steps("SQ", "qp", "qn", vcm, levels["rq"])
+    lines += fixture.steps("SA", "ap", "an", vcm, levels["r2"])
+    lines += [
+        f".ic v(o1p)={vcm:g} v(o1n)={vcm:g} v(o2p)={vcm:g} v(o2n)={vcm:g}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(o1p) v(o1n) v(o2p) v(o2n)",
+        f"tran 1n {stop:.6g}",
+        "let d1 = v(o1p) - v(o1n)",
+        "let d2 = v(o2p) - v(o2n)",
+        "wrdata ramp.txt d1 d2",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def rates(data):
+    """G/C of R3 and RQ (int1) and R2 (int2), 1/s, from the written ramps."""
+    time = data["time"]
+    slopes = {}
+    for vector, schedule in (("d1", INT1), ("d2", INT2)):
+        for index, (branch, sign) in enumerate(schedule):
+            start, end = _bounds(index)
+            slope = ramp.window_slope(time, data[vector], start + fixture.PERIOD, end,
+                                      period=fixture.PERIOD)
+            slopes[(branch, sign)] = slope
+    return {branch: ramp.g_over_c(slopes[(branch, +1)], slopes[(branch, -1)], STEP)
+            for branch in ("r3", "rq", "r2")}
+
+
+def evaluate(corner, code, temp=None, vdd=None, tag=None, half_slots=None):
+    """Run one ramp evaluation; return the rates and the cutoff in Hz."""
+    name = tag or f"ramp_code{code}"
+    workdir = corner.workdir / name
+    spice.run(deck(corner, code, temp, vdd, half_slots), workdir, name)
+    data = wrdata.read_wrdata(workdir / "ramp.txt")
+    found = rates(data)
+    found["f3db"] = biquad.f3db(found["r3"], found["rq"], found["r2"])
+    return found

@@ -1,0 +1,55 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SOURCES = [ROOT / "rtl" / "duty_gen.sv", ROOT / "rtl" / "duty_gen_tb.sv"]
+
+
+def run_bench(tmp_path, sources):
+    iverilog = shutil.which("iverilog")
+    vvp = shutil.which("vvp")
+    if iverilog is None or vvp is None:
+        pytest.fail("iverilog and vvp are needed for the duty generator testbench and were not found on PATH")
+    image = tmp_path / "duty_gen_tb.vvp"
+    subprocess.run([iverilog, "-g2012", "-o", str(image), "-s", "duty_gen_tb", *map(str, sources)],
+                   check=True, capture_output=True, text=True)
+    result = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True, timeout=300)
+    return result.stdout
+
+
+def summary(output):
+    match = re.search(r"^(\d+) passed, (\d+) failed$", output, re.MULTILINE)
+    assert match, "testbench printed no summary line:\n" + output[-2000:]
+    return int(match.group(1)), int(match.group(2))
+
+
+def test_every_level_and_code(tmp_path):
+    output = run_bench(tmp_path, SOURCES)
+    passed, failed = summary(output)
+    assert failed == 0, output[-4000:]
+    assert passed >= 65 + 16
+    assert "unknown outputs after reset: 0" in output
+
+
+def test_bench_catches_a_wrong_table_entry(tmp_path):
+    source = SOURCES[0].read_text()
+    wrong = source.replace("code_level = 7'd27;", "code_level = 7'd26;")
+    assert wrong != source
+    copy = tmp_path / "duty_gen.sv"
+    copy.write_text(wrong)
+    _, failed = summary(run_bench(tmp_path, [copy, SOURCES[1]]))
+    assert failed > 0
+
+
+def test_bench_catches_a_missing_period_toggle(tmp_path):
+    source = SOURCES[0].read_text()
+    wrong = source.replace("toggle ^ period_start", "1'b1")
+    assert wrong != source
+    copy = tmp_path / "duty_gen.sv"
+    copy.write_text(wrong)
+    _, failed = summary(run_bench(tmp_path, [copy, SOURCES[1]]))
+    assert failed > 0
