@@ -15,10 +15,7 @@ X1 inp inn outn outp bpp bpn bpp bpn p1 p1b p2 p2b vcm vbn vdd vss int1
 X2 bpp bpn outp outn p1 p1b p2 p2b vcm vbn vdd vss int2
 
 * WIRING
-* Each phase line runs about 1 mm past both integrators' gate rows, 0.1 fF/um.
-CWP1 p1 vss 100f
-CWP1B p1b vss 100f
-CWP2 p2 vss 100f
-CWP2B p2b vss 100f
+* The phase lines carry their own estimate in nonoverlap. The buffered duty
+* line is about 200 um.
 CWD dutyb vss 20f
 .ends

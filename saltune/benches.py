@@ -131,12 +131,87 @@ def restart(corner):
 
 
 def loop(corner):
-    found = loopbench.run(corner)
+    found, operating = loopbench.run(corner)
+    for name, value in sorted(operating.items()):
+        say(name, value * 1e6 if "_ua_" in name else value)
     for (name, mode, phase), (unity, margin) in sorted(found.items()):
         say(f"{name}_{mode}_{phase}_pm_deg", margin)
         say(f"{name}_{mode}_{phase}_ugf_mhz", unity / 1e6)
     say("pm_opamp_deg", min(margin for (name, mode, phase), (unity, margin) in found.items() if mode == "dm"))
     say("pm_cmfb_deg", min(margin for (name, mode, phase), (unity, margin) in found.items() if mode == "cm"))
+
+
+GATES = spice.ROOT / "build/logic/duty_gen_cells.spice"
+
+
+def _kit_cells(names):
+    """The kit's SPICE subcircuits of the named cells, taken from its library."""
+    text = spice.KIT_CELL_SPICE.read_text()
+    found = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE):
+        if match.group(1) in names:
+            found[match.group(1)] = match.group(0)
+    missing = set(names) - set(found)
+    if missing:
+        raise ValueError(f"cells not in the kit library: {sorted(missing)}")
+    return [found[name] for name in sorted(found)]
+
+
+def power(corner):
+    """Supply power at code 8 with the generator as the kit's transistors."""
+    if not GATES.exists():
+        raise FileNotFoundError(f"{GATES} is missing; run make logic")
+    gates = GATES.read_text()
+    used = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)\s*$", gates, re.MULTILINE)) - set(spice.KIT_CELLS)
+    vdd = corner.vdd
+    vcm = vdd / 2
+    code = filterdeck.MID_CODE
+    start, stop = 1e-6, 2e-6
+    lines = ["* saltune supply power with the generator as transistors"]
+    lines += corner.preamble()
+    lines += _kit_cells(used)
+    lines.append(f".include {GATES}")
+    lines += [
+        "* SUPPLIES",
+        f"VDD vdd 0 {vdd:g}",
+        f"VDDL vddl 0 {vdd:g}",
+        "IB vdd ibias 10u",
+        "RIB vdd ibias 1Meg",
+        "* GENERATOR",
+        f"VCLK clks 0 PULSE(0 {vdd:g} 0 0.2n 0.2n {fixture.CLOCK_PERIOD / 2 - 0.2e-9:.4g} "
+        f"{fixture.CLOCK_PERIOD:.4g})",
+        f"RCLK clks clk {fixture.CLOCK_OHMS}",
+        f"VRST rst_n 0 PWL(0 0 20n 0 20.2n {vdd:g})",
+    ]
+    for bit in range(4):
+        lines.append(f"VC{bit} code{bit} 0 {vdd * ((code >> bit) & 1):g}")
+    lines += [
+        "XGEN clk rst_n code0 code1 code2 code3 duty vddl 0 duty_gen_cells",
+        "* FILTER",
+        "XDUT inp inn outp outn vcm duty ibias vdd 0 saltune_core",
+        f"VSP inp_s 0 {vcm:g}",
+        f"VSN inn_s 0 {vcm:g}",
+        f"RSP inp_s inp {fixture.SOURCE_OHMS}",
+        f"RSN inn_s inn {fixture.SOURCE_OHMS}",
+        f"CLP outp 0 {fixture.LOAD_FARADS:g}",
+        f"CLN outn 0 {fixture.LOAD_FARADS:g}",
+        ".control",
+        f"tran 0.05n {stop:g}",
+        f"meas tran analog_a avg i(vdd) from={start:g} to={stop:g}",
+        f"meas tran logic_a avg i(vddl) from={start:g} to={stop:g}",
+        f"meas tran duty_high when v(xdut.p1)={vdd / 2:g} rise=12",
+        f"meas tran duty_low when v(xdut.p1)={vdd / 2:g} fall=12",
+        ".endc",
+        ".end",
+    ]
+    log = spice.run("\n".join(lines) + "\n", corner.workdir / "power", "power")
+    values = spice.measures(log)
+    analog = -values["analog_a"] * vdd * 1e3
+    logic = -values["logic_a"] * vdd * 1e3
+    say("power_mw", analog + logic)
+    say("analog_mw", analog)
+    say("logic_mw", logic)
+    say("p1_width_ns", (values["duty_low"] - values["duty_high"]) * 1e9)
 
 
 SW2R_HALF_SLOTS = (0, 1, 2, 31, 32)
@@ -214,7 +289,7 @@ def sw2r(corner):
 
 BENCHES = {"code_range": code_range, "cutoff": cutoff, "filter_sine": filter_sine,
            "filter_step": filter_step, "hd3": hd3, "startup": startup, "restart": restart,
-           "loop": loop, "sw2r": sw2r}
+           "loop": loop, "sw2r": sw2r, "power": power}
 
 
 def main(argv=None):

@@ -2,8 +2,10 @@
 
 import math
 
-# Transmission gates on each phase pair (wn = wp, um): connecting and parking gates
-PHASE_GATES_UM = (40, 40, 28, 28, 20, 20, 20, 20, 2, 2, 2, 2)
+# Transmission gates on each phase pair, from the sizing report (um): the
+# connecting gates of Rin, RQ, R3 and R2, then the four parking gates
+PHASE_GATES_N_UM = (75.3, 75.3, 53.3, 53.3, 37.7, 37.7, 37.7, 37.7, 1.3, 1.3, 1.3, 1.3)
+PHASE_GATES_P_UM = (37.6, 37.6, 26.6, 26.6, 18.9, 18.9, 18.9, 18.9, 1.3, 1.3, 1.3, 1.3)
 
 # DEVICE FIGURES
 # Read from an ngspice tt run at 1.8 V and 27 C: gate charge of a tgate with
@@ -37,20 +39,22 @@ def size_driver(load_ff, edge_ns=EDGE_NS):
     return wn, wp
 
 
-def phase_drivers(gates_um=PHASE_GATES_UM, edge_ns=EDGE_NS, wire_ff=WIRE_FF):
+def phase_drivers(gates_n_um=PHASE_GATES_N_UM, gates_p_um=PHASE_GATES_P_UM, edge_ns=EDGE_NS,
+                  wire_ff=WIRE_FF):
     """Load and driver widths of the true net (NMOS gates) and the bar net (PMOS gates)."""
     result = {}
-    for net, ff_per_um in (("p", GATE_FF_PER_UM_N), ("pb", GATE_FF_PER_UM_P)):
+    for net, gates_um, ff_per_um in (("p", gates_n_um, GATE_FF_PER_UM_N), ("pb", gates_p_um, GATE_FF_PER_UM_P)):
         load = gate_load_ff(gates_um, ff_per_um, wire_ff)
         wn, wp = size_driver(load, edge_ns)
         result[net] = {"load_ff": load, "wn_um": wn, "wp_um": wp}
     return result
 
 
-def report_lines(gates_um=PHASE_GATES_UM, edge_ns=EDGE_NS, wire_ff=WIRE_FF):
-    drivers = phase_drivers(gates_um, edge_ns, wire_ff)
-    lines = [f"Phase drivers: {len(gates_um)} gates per phase, {sum(gates_um)} um each side, "
-             f"{wire_ff:.0f} fF wire, {edge_ns * 1e3:.0f} ps 10-90 % target",
+def report_lines(gates_n_um=PHASE_GATES_N_UM, gates_p_um=PHASE_GATES_P_UM, edge_ns=EDGE_NS,
+                 wire_ff=WIRE_FF):
+    drivers = phase_drivers(gates_n_um, gates_p_um, edge_ns, wire_ff)
+    lines = [f"Phase drivers: {len(gates_n_um)} gates per phase, {sum(gates_n_um):.1f} um NMOS and "
+             f"{sum(gates_p_um):.1f} um PMOS, {wire_ff:.0f} fF wire, {edge_ns * 1e3:.0f} ps 10-90 % target",
              f"{'net':<10}{'load fF':>9}{'Wn um':>8}{'Wp um':>8}"]
     for net, label in (("p", "p1, p2"), ("pb", "p1b, p2b")):
         row = drivers[net]

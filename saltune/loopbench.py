@@ -56,8 +56,19 @@ def deck(corner, duty_high):
         "set wr_singlescale",
         "set wr_vecnames",
         "op",
-        "wrdata op.txt v(vcm) v(x1.xap) v(x1.xan) v(x2.xap) v(x2.xan)",
     ]
+    # Headroom of the tail, first-stage common mode and second-stage current
+    for unit in ("1", "2"):
+        tail = f"@m.x{unit}.xa.xm0.msky130_fd_pr__nfet_01v8"
+        second = f"@m.x{unit}.xa.xm5.msky130_fd_pr__pfet_01v8_lvt"
+        lines += [
+            f"let headroom = {tail}[vds] - {tail}[vdsat]",
+            f"echo int{unit}_tail_headroom_v = $&headroom",
+            f"let first = (v(x{unit}.xa.o1p) + v(x{unit}.xa.o1n)) / 2",
+            f"echo int{unit}_first_stage_cm_v = $&first",
+            f"let second = {second}[id]",
+            f"echo int{unit}_second_stage_ua = $&second",
+        ]
     for name in AMPLIFIERS:
         unit = name[-1]
         for mode, sign in MODES.items():
@@ -89,14 +100,18 @@ def loop_of(workdir, name, mode):
 
 
 def run(corner):
+    """Margins by (amplifier, mode, phase), and the operating point figures."""
     found = {}
+    operating = {}
     for duty_high in (True, False):
         phase = "p1" if duty_high else "p2"
         workdir = corner.workdir / f"loop_{phase}"
-        spice.run(deck(corner, duty_high), workdir, f"loop_{phase}")
+        log = spice.run(deck(corner, duty_high), workdir, f"loop_{phase}")
+        for name, value in spice.measures(log).items():
+            operating[f"{name}_{phase}"] = value
         for name in AMPLIFIERS:
             for mode in MODES:
                 frequency, loop = loop_of(workdir, name, mode)
                 unity, margin = loopgain.margins(frequency, loop)
                 found[(name, mode, phase)] = (unity, margin)
-    return found
+    return found, operating

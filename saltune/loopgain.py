@@ -22,7 +22,8 @@ def middlebrook(t_v, t_i):
 
 def margins(frequency, loop):
     """Unity-gain frequency (Hz) and phase margin (deg) at the first
-    downward crossing of |T| = 1."""
+    downward crossing of |T| = 1. A loop that is positive feedback at low
+    frequency gives a negative margin."""
     frequency = np.asarray(frequency, dtype=float)
     loop = np.asarray(loop, dtype=complex)
     if frequency.ndim != 1 or frequency.shape != loop.shape or frequency.size < 2:
@@ -38,10 +39,11 @@ def margins(frequency, loop):
     if below.size == 0:
         raise ValueError(f"loop gain stays above 1 up to {frequency[-1]:.3g} Hz")
     k = below[0]
+    # A loop of two integrators starts near -180 deg, so the unwrapped phase
+    # is referred to (-270, 90] at the lowest frequency.
     phase = np.degrees(np.unwrap(np.angle(loop)))
-    if abs(phase[0]) > 90:
-        raise ValueError(f"loop gain phase is {phase[0]:.1f} deg at low frequency; "
-                         "the loop is not negative feedback as probed")
+    if phase[0] > 90:
+        phase -= 360
 
     # Log-linear interpolation between the two points around the crossing
     x0, x1 = math.log10(frequency[k - 1]), math.log10(frequency[k])

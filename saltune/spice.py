@@ -94,7 +94,8 @@ def measures(log):
     """name = value pairs that .meas and echo printed."""
     found = {}
     for line in log.splitlines():
-        match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)\s*$", line)
+        # .meas lines may go on with from=, to=, targ= and trig= fields
+        match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)(?:\s+\w+=.*)?\s*$", line)
         if match:
             found[match.group(1).lower()] = float(match.group(2))
     return found

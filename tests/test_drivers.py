@@ -16,11 +16,13 @@ def test_load_and_edge_scale_the_widths():
     assert wp >= 3 * wn
 
 
-def test_bar_net_is_heavier():
+def test_loads_follow_the_gate_lists():
     result = drivers.phase_drivers()
-    assert result["pb"]["load_ff"] > result["p"]["load_ff"]
-    assert result["pb"]["wp_um"] > result["p"]["wp_um"]
-    assert result["p"]["load_ff"] == pytest.approx(224 * 1.04 + 60)
+    assert result["p"]["load_ff"] == pytest.approx(sum(drivers.PHASE_GATES_N_UM) * 1.04 + 60)
+    assert result["pb"]["load_ff"] == pytest.approx(sum(drivers.PHASE_GATES_P_UM) * 1.36 + 60)
+    # NMOS gates are twice as wide as PMOS here, so the true net is heavier
+    assert result["p"]["load_ff"] > result["pb"]["load_ff"]
+    assert result["p"]["wp_um"] > result["pb"]["wp_um"]
 
 
 @pytest.mark.parametrize("load, edge", [(0, 0.1), (-5, 0.1), (100, 0), (100, -1)])

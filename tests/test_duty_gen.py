@@ -1,3 +1,4 @@
+import os
 import re
 import shutil
 import subprocess
@@ -7,15 +8,21 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl" / "duty_gen.sv", ROOT / "rtl" / "duty_gen_tb.sv"]
+HD = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
 
 
-def run_bench(tmp_path, sources):
-    iverilog = shutil.which("iverilog")
-    vvp = shutil.which("vvp")
-    if iverilog is None or vvp is None:
-        pytest.fail("iverilog and vvp are needed for the duty generator testbench and were not found on PATH")
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is needed for the duty generator testbench and was not found on PATH")
+    return path
+
+
+def run_bench(tmp_path, sources, options=()):
+    iverilog = tool("iverilog")
+    vvp = tool("vvp")
     image = tmp_path / "duty_gen_tb.vvp"
-    subprocess.run([iverilog, "-g2012", "-o", str(image), "-s", "duty_gen_tb", *map(str, sources)],
+    subprocess.run([iverilog, "-g2012", *options, "-o", str(image), "-s", "duty_gen_tb", *map(str, sources)],
                    check=True, capture_output=True, text=True)
     result = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True, timeout=300)
     return result.stdout
@@ -53,3 +60,17 @@ def test_bench_catches_a_missing_period_toggle(tmp_path):
     copy.write_text(wrong)
     _, failed = summary(run_bench(tmp_path, [copy, SOURCES[1]]))
     assert failed > 0
+
+
+def test_gate_level_netlist(tmp_path):
+    netlist = tmp_path / "duty_gen_synth.v"
+    environment = dict(os.environ, TMPDIR="/tmp", NETLIST=str(netlist),
+                       LIBERTY=str(HD / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"))
+    subprocess.run([tool("yosys"), "-q", "-c", "logic/synth.tcl"], cwd=ROOT, env=environment,
+                   check=True, capture_output=True, text=True, timeout=300)
+    models = [HD / "verilog" / "primitives.v", HD / "verilog" / "sky130_fd_sc_hd.v"]
+    options = ["-DGATE_LEVEL", "-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
+    output = run_bench(tmp_path, [*models, netlist, SOURCES[1]], options)
+    passed, failed = summary(output)
+    assert failed == 0, output[-4000:]
+    assert passed >= 16

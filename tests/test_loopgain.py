@@ -47,10 +47,22 @@ def test_margins_reads_a_smaller_margin_for_a_lower_second_pole():
     assert wide > 70 and narrow < 40
 
 
-def test_margins_fails_on_positive_feedback_and_no_crossing():
+def test_margins_of_a_two_integrator_loop_with_damping():
+    frequency = np.logspace(2, 10, 4001)
+    s = 2j * np.pi * frequency
+    w0 = 2 * np.pi * 1e6
+    loop = w0**2 / (s * (s + w0 / 0.707)) * 1 / (1 + s / (2 * np.pi * 1e9))
+    unity, margin = margins(frequency, loop)
+    assert 90 > margin > 60
+
+
+def test_margins_of_positive_feedback_is_negative():
+    frequency = np.logspace(2, 10, 2001)
+    assert margins(frequency, -two_pole(frequency, 1e4, 1e3, 10e6))[1] < 0
+
+
+def test_margins_fails_with_no_crossing_or_unequal_arrays():
     frequency = np.logspace(2, 10, 201)
-    with pytest.raises(ValueError):
-        margins(frequency, -two_pole(frequency, 1e4, 1e3, 10e6))
     with pytest.raises(ValueError):
         margins(frequency, two_pole(frequency, 1e9, 1e9, 1e12))
     with pytest.raises(ValueError):

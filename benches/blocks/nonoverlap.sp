@@ -25,18 +25,18 @@ Xno duty p1 p1b p2 p2b vddblk 0 nonoverlap
 * GATE LOADS
 * Each phase drives 2 x 40, 2 x 28, 4 x 20 connecting gates and 4 x 2 parking gates.
 .subckt phase_load g gb vcm
-Xg1 a1 b1 g gb vcm tgate wn=40 wp=40
-Xg2 a2 b2 g gb vcm tgate wn=40 wp=40
-Xg3 a3 b3 g gb vcm tgate wn=28 wp=28
-Xg4 a4 b4 g gb vcm tgate wn=28 wp=28
-Xg5 a5 b5 g gb vcm tgate wn=20 wp=20
-Xg6 a6 b6 g gb vcm tgate wn=20 wp=20
-Xg7 a7 b7 g gb vcm tgate wn=20 wp=20
-Xg8 a8 b8 g gb vcm tgate wn=20 wp=20
-Xg9 a9 b9 g gb vcm tgate wn=2 wp=2
-Xg10 a10 b10 g gb vcm tgate wn=2 wp=2
-Xg11 a11 b11 g gb vcm tgate wn=2 wp=2
-Xg12 a12 b12 g gb vcm tgate wn=2 wp=2
+Xg1 a1 b1 g gb vcm tgate wn=75.3 wp=37.6
+Xg2 a2 b2 g gb vcm tgate wn=75.3 wp=37.6
+Xg3 a3 b3 g gb vcm tgate wn=53.3 wp=26.6
+Xg4 a4 b4 g gb vcm tgate wn=53.3 wp=26.6
+Xg5 a5 b5 g gb vcm tgate wn=37.7 wp=18.9
+Xg6 a6 b6 g gb vcm tgate wn=37.7 wp=18.9
+Xg7 a7 b7 g gb vcm tgate wn=37.7 wp=18.9
+Xg8 a8 b8 g gb vcm tgate wn=37.7 wp=18.9
+Xg9 a9 b9 g gb vcm tgate wn=1.3 wp=1.3
+Xg10 a10 b10 g gb vcm tgate wn=1.3 wp=1.3
+Xg11 a11 b11 g gb vcm tgate wn=1.3 wp=1.3
+Xg12 a12 b12 g gb vcm tgate wn=1.3 wp=1.3
 Ra1 a1 vcm 1k
 Rb1 b1 vcm 1k
 Ra2 a2 vcm 1k
