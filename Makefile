@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include logic/Makefile.inc
 
-.PHONY: all venv gmid sizing sim test pytest signoff clean
+.PHONY: all venv gmid sizing sim plots test pytest signoff clean
 
 all: logic gmid sizing
 
@@ -34,6 +34,10 @@ sim: venv logic
 	signoff sim signoff/saltune.toml cutoff --corner tt
 	signoff sim signoff/saltune.toml filter_sine --corner tt
 	signoff sim signoff/saltune.toml hd3 --corner tt
+	$(PYTHON) -m saltune.plots build/signoff doc filter_sine
+
+# Datasheet plots from a whole signoff run
+plots: venv
 	$(PYTHON) -m saltune.plots build/signoff doc
 
 # TESTS

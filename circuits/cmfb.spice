@@ -1,8 +1,8 @@
 .subckt cmfb outp outn vcm cmc vbn vdd vss stup
 
 * OUTPUT SENSE
-XRS1 outp ocm vss sky130_fd_pr__res_high_po W=1.41 L=174 $ 40 kOhm, light against the 6 kOhm load
-XRS2 outn ocm vss sky130_fd_pr__res_high_po W=1.41 L=174 $ as XRS1
+XRS1 outp ocm vss sky130_fd_pr__res_high_po W=1.41 L=172 $ 40 kOhm, light against the 6 kOhm load
+XRS2 outn ocm vss sky130_fd_pr__res_high_po W=1.41 L=172 $ as XRS1
 XCS1 outp ocm sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 0.2 pF, keeps the sense flat past the loop's unity gain
 XCS2 outn ocm sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ as XCS1
 

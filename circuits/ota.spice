@@ -25,8 +25,8 @@ XM9 outp vbn vss vss sky130_fd_pr__nfet_01v8 W=280 L=0.5 nf=28 ad=81.2 as=81.2 p
 XM10 outn vbn vss vss sky130_fd_pr__nfet_01v8 W=280 L=0.5 nf=28 ad=81.2 as=81.2 pd=560.58 ps=560.58 $ as XM9
 
 * MILLER COMPENSATION
-XRZP o1p zp vss sky130_fd_pr__res_high_po W=1.41 L=6.4 $ 1.48 kOhm, zero on the second pole
-XRZN o1n zn vss sky130_fd_pr__res_high_po W=1.41 L=6.4 $ as XRZP
+XRZP o1p zp vss sky130_fd_pr__res_high_po W=1.41 L=5.2 $ 1.48 kOhm, zero on the second pole
+XRZN o1n zn vss sky130_fd_pr__res_high_po W=1.41 L=5.2 $ as XRZP
 XCCP zp outp sky130_fd_pr__cap_mim_m3_1 W=27.6 L=27.6 $ 1.53 pF, gm1 / (2 pi 125 MHz)
 XCCN zn outn sky130_fd_pr__cap_mim_m3_1 W=27.6 L=27.6 $ as XCCP
 

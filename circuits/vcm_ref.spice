@@ -1,6 +1,6 @@
 .subckt vcm_ref vcm vdd vss
-XR1 vdd vcm vss sky130_fd_pr__res_high_po W=0.69 L=382 $ 180 kOhm, 5 uA from 1.8 V
-XR2 vcm vss vss sky130_fd_pr__res_high_po W=0.69 L=382 $ as XR1
+XR1 vdd vcm vss sky130_fd_pr__res_high_po W=0.69 L=381 $ 180 kOhm, 5 uA from 1.8 V
+XR2 vcm vss vss sky130_fd_pr__res_high_po W=0.69 L=381 $ as XR1
 
 * DECOUPLING
 * Split between both rails, so vcm follows vdd/2 at high frequency too.

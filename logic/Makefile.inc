@@ -3,23 +3,14 @@ PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 LOGIC_BUILD := build/logic
 HD_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 
 .PHONY: logic
-logic: $(LOGIC_BUILD)/duty_gen.vvp $(LOGIC_BUILD)/duty_gen_vl.so $(LOGIC_BUILD)/duty_gen_synth.v $(LOGIC_BUILD)/duty_gen_cells.spice
+logic: $(LOGIC_BUILD)/duty_gen.vvp $(LOGIC_BUILD)/duty_gen_synth.v $(LOGIC_BUILD)/duty_gen_cells.spice
 
 # d_cosim takes the first top module of the image, so name it
 $(LOGIC_BUILD)/duty_gen.vvp: rtl/duty_gen.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s duty_gen -o $@ $<
-
-# Verilator model for decks that rerun tran after alterparam and reset, which
-# the Icarus image refuses. vlnggen names its library after a .v source only.
-$(LOGIC_BUILD)/duty_gen_vl.so: rtl/duty_gen.sv
-	@rm -rf $(LOGIC_BUILD)/verilator && mkdir -p $(LOGIC_BUILD)/verilator
-	cp $< $(LOGIC_BUILD)/verilator/duty_gen.v
-	cd $(LOGIC_BUILD)/verilator && ngspice -b -- $(VLNGGEN) --top-module duty_gen duty_gen.v > vlnggen.log 2>&1
-	mv $(LOGIC_BUILD)/verilator/duty_gen.so $@
 
 # abc hangs when TMPDIR is a long path
 $(LOGIC_BUILD)/duty_gen_synth.v: rtl/duty_gen.sv logic/synth.tcl

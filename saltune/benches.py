@@ -9,7 +9,7 @@ import re
 
 import numpy as np
 
-from . import biquad, filterdeck, fixture, loopbench, rampslope, spectrum, spice, transient, trim
+from . import biquad, filterdeck, fixture, levels, loopbench, rampslope, spectrum, spice, transient, trim
 
 TARGET = 500e3
 TRIM_TEMP = 27
@@ -39,9 +39,9 @@ def code_range(corner):
         result = rampslope.evaluate(corner, code, tag=f"code{code}")
         cutoffs.append(result["f3db"])
         say(f"f_code{code}_khz", result["f3db"] / 1e3)
-    steps = [(upper / lower - 1) * 100 for lower, upper in zip(cutoffs, cutoffs[1:])]
-    say("max_step_pct", max(abs(step) for step in steps))
-    say("min_step_pct", min(steps))
+    largest, smallest = levels.code_steps_pct(cutoffs)
+    say("max_step_pct", largest)
+    say("min_step_pct", smallest)
 
 
 def cutoff(corner):
@@ -117,7 +117,7 @@ def startup(corner):
         f"VSN inn_s 0 PWL(0 0 {ramp_start:g} 0 {ramp_stop:g} {vcm:g})",
     ]
     data = filterdeck.run(corner, filterdeck.MID_CODE, sources, stop, "startup", vdd_lines=supplies,
-                          reset_release=ramp_stop + 0.1e-6)
+                          reset_release=ramp_stop + 0.1e-6, nodeset=False)
     say("settle_us", _settled(data, ramp_start))
 
 
@@ -137,8 +137,8 @@ def loop(corner):
     for (name, mode, phase), (unity, margin) in sorted(found.items()):
         say(f"{name}_{mode}_{phase}_pm_deg", margin)
         say(f"{name}_{mode}_{phase}_ugf_mhz", unity / 1e6)
-    say("pm_opamp_deg", min(margin for (name, mode, phase), (unity, margin) in found.items() if mode == "dm"))
-    say("pm_cmfb_deg", min(margin for (name, mode, phase), (unity, margin) in found.items() if mode == "cm"))
+    say("pm_opamp_deg", loopbench.worst_margin(found, "dm"))
+    say("pm_cmfb_deg", loopbench.worst_margin(found, "cm"))
 
 
 GATES = spice.ROOT / "build/logic/duty_gen_cells.spice"
@@ -166,7 +166,7 @@ def power(corner):
     vdd = corner.vdd
     vcm = vdd / 2
     code = filterdeck.MID_CODE
-    start, stop = 1e-6, 2e-6
+    start, stop = 0.6e-6, 1.0e-6
     lines = ["* saltune supply power with the generator as transistors"]
     lines += corner.preamble()
     lines += _kit_cells(used)
@@ -195,12 +195,15 @@ def power(corner):
         f"RSN inn_s inn {fixture.SOURCE_OHMS}",
         f"CLP outp 0 {fixture.LOAD_FARADS:g}",
         f"CLN outn 0 {fixture.LOAD_FARADS:g}",
+    ]
+    lines += fixture.nodesets(vdd, False, prefix="xdut.", outputs=("outp", "outn", "xdut.bpp", "xdut.bpn"))
+    lines += [
         ".control",
-        f"tran 0.05n {stop:g}",
+        f"tran 0.1n {stop:g}",
         f"meas tran analog_a avg i(vdd) from={start:g} to={stop:g}",
         f"meas tran logic_a avg i(vddl) from={start:g} to={stop:g}",
-        f"meas tran duty_high when v(xdut.p1)={vdd / 2:g} rise=12",
-        f"meas tran duty_low when v(xdut.p1)={vdd / 2:g} fall=12",
+        f"meas tran duty_high when v(xdut.p1)={vdd / 2:g} rise=7",
+        f"meas tran duty_low when v(xdut.p1)={vdd / 2:g} fall=7",
         ".endc",
         ".end",
     ]
@@ -255,9 +258,9 @@ def _ron_deck(corner, branches):
         lines.append(f"VE{name} r{name}e 0 0")
     lines += [".control", "op"]
     for name in branches:
-        lines.append(f"echo r1_{name} = $&(1/i(ve{name}))")
+        lines += [f"let r1 = 1 / i(ve{name})", f"echo r1_{name} = $&r1"]
         for label in ("lo", "hi"):
-            lines.append(f"echo ron_{name}{label} = $&(0.001/abs(i(va{name}{label})))")
+            lines += [f"let ron = 0.001 / abs(i(va{name}{label}))", f"echo ron_{name}{label} = $&ron"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

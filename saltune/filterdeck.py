@@ -9,7 +9,8 @@ from . import fixture, spectrum, spice, wrdata
 MID_CODE = 8
 
 
-def deck(corner, code, sources, stop, vdd_lines=None, title="whole filter", step="1n", reset_release=20e-9):
+def deck(corner, code, sources, stop, vdd_lines=None, title="whole filter", step="1n", reset_release=20e-9,
+         nodeset=True):
     """sources drive inp_s and inn_s; the core sees them through 100 Ohm."""
     vdd = corner.vdd
     lines = [f"* saltune {title} at code {code}"]
@@ -26,6 +27,8 @@ def deck(corner, code, sources, stop, vdd_lines=None, title="whole filter", step
         "* SOURCES",
     ]
     lines += sources
+    if nodeset:
+        lines += fixture.nodesets(vdd, False, prefix="xdut.", outputs=("outp", "outn", "xdut.bpp", "xdut.bpn"))
     lines += [
         ".control",
         "set wr_singlescale",

@@ -41,7 +41,9 @@ def generator(code, vdd, reset_release=20e-9):
         "AGEN [clk_d rst_d c3_d c2_d c1_d c0_d] [duty_d] duty_gen",
         f'.model duty_gen d_cosim simulation="ivlng" sim_args=["{GENERATOR}"] delay=1p',
         "AOUT [duty_d] [duty] dac_out",
-        f".model dac_out dac_bridge(out_low=0 out_high={vdd:g} t_rise=0.1n t_fall=0.1n)",
+        # The generator's output is unknown until its first clock edge, so the
+        # operating point takes it as low, the level that reset holds.
+        f".model dac_out dac_bridge(out_low=0 out_high={vdd:g} out_undef=0 t_rise=0.1n t_fall=0.1n)",
     ]
     return lines
 
@@ -69,6 +71,18 @@ def phases(duty="duty"):
         "* REFERENCES",
         "XB ibias vbn vdd 0 bias",
         "XV vcm vdd 0 vcm_ref",
+    ]
+
+
+def nodesets(vdd, duty_high, prefix="", outputs=("outp", "outn", "bpp", "bpn")):
+    """Starting guesses for the operating point: loop nodes at mid supply and
+    the phases in the held state. Without them ngspice falls back to a
+    transient operating point."""
+    high, low = (f"{vdd:g}", "0") if duty_high else ("0", f"{vdd:g}")
+    nodes = " ".join(f"v({name})={vdd / 2:g}" for name in outputs)
+    return [
+        f".nodeset {nodes}",
+        f".nodeset v({prefix}p1)={high} v({prefix}p1b)={low} v({prefix}p2)={low} v({prefix}p2b)={high}",
     ]
 
 

@@ -59,6 +59,22 @@ def interpolate_levels(levels, f):
     return np.interp(np.arange(LEVELS), levels, f)
 
 
+def code_steps_pct(cutoffs):
+    """Largest and smallest step (%) between adjacent codes of measured
+    cutoffs, which must rise with the code."""
+    cutoffs = np.asarray(cutoffs, dtype=float)
+    if cutoffs.ndim != 1 or cutoffs.size < 2:
+        raise ValueError("at least two cutoffs are needed")
+    if not np.all(np.isfinite(cutoffs)) or np.any(cutoffs <= 0):
+        raise ValueError("cutoffs must be positive and finite")
+    steps = (cutoffs[1:] / cutoffs[:-1] - 1) * 100
+    if np.any(steps <= 0):
+        code = int(np.argmax(steps <= 0))
+        raise ValueError(f"cutoff does not rise from code {code} to {code + 1}: "
+                         f"{cutoffs[code]:.6g} then {cutoffs[code + 1]:.6g}")
+    return float(steps.max()), float(steps.min())
+
+
 def _steps_pct(levels, f):
     values = f[levels]
     return (values[1:] / values[:-1] - 1) * 100

@@ -52,6 +52,9 @@ def deck(corner, duty_high):
         f"VSN inn_s 0 {vcm:g}",
         f"RSP inp_s inp {fixture.SOURCE_OHMS}",
         f"RSN inn_s inn {fixture.SOURCE_OHMS}",
+    ]
+    lines += fixture.nodesets(vdd, duty_high)
+    lines += [
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -115,3 +118,11 @@ def run(corner):
                 unity, margin = loopgain.margins(frequency, loop)
                 found[(name, mode, phase)] = (unity, margin)
     return found, operating
+
+
+def worst_margin(found, mode):
+    """Smallest phase margin of one mode over both amplifiers and phases."""
+    margins = [margin for (name, kind, phase), (unity, margin) in found.items() if kind == mode]
+    if len(margins) != len(AMPLIFIERS) * 2:
+        raise ValueError(f"{len(margins)} {mode} loops measured, {len(AMPLIFIERS) * 2} expected")
+    return min(margins)

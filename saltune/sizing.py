@@ -36,6 +36,10 @@ FIXED_LOAD_UNITS = 5
 LOAD_UNITS = 7                           # per branch; tail and load-bias mirror give 7.4 and 5.9 units at tt
 CMFB_LOAD_RATIO = 1.12                   # balances the error pair at tt in ota_loop.sp
 STARTUP_SINK_UNITS = 0.75
+ABSOLUTE_PULL_UP = 2.5e-6                # a quarter bias unit
+ABSOLUTE_SENSE_W = 2.0
+PULL_DOWN_MARGIN = 3.0                   # start-up pull-down against the fixed first-stage loads, which run high at the corners
+STUP_HIGH = 0.9                          # stup from the detect follower, V
 GBW_TARGET = 125e6
 SENSE_R = 40e3
 SENSE_C = 0.2e-12
@@ -87,7 +91,10 @@ def divider(vdd, current):
 
 
 def resistor_length(resistance, width):
-    return resistance / SHEET_RES * width
+    """Drawn length of a res_high_po of the given width: the kit's model adds
+    one head resistance of 345.8 Ohm um / (w + 0.156) and 0.247 um of length."""
+    head = 345.8 / (width + 0.156)
+    return (resistance - head) / SHEET_RES * width - 0.247
 
 
 def mim_side(capacitance):
@@ -133,6 +140,10 @@ def size_bias(report, table, slow):
     report.add("diode", f"1 unit, nf=1", "10 uA from ibias")
     report.add("supply current", f"{BIAS_UNIT * 1e6:.0f} uA", "the diode alone; every mirror sits in its own block")
     return unit
+
+
+def _interp_density(table, device, length, vgs, vds):
+    return table.at_vgs(device, length, vgs, "id", vds=vds)
 
 
 def _interp_vgs(table, device, length, density, vds):
@@ -189,6 +200,12 @@ def size_opamp(report, table, slow, unit, slew):
     cmfb_fingers = units - FIXED_LOAD_UNITS
     report.add("CMFB load", f"nf={cmfb_fingers} W={CMFB_LOAD_RATIO * cmfb_fingers * finger:.1f}",
                f"the other {cmfb_fingers} fingers, {CMFB_LOAD_RATIO:g}x the CMFB diode so the error pair is balanced at tt")
+    fixed_current = FIXED_LOAD_UNITS * BIAS_UNIT
+    pull_density = _interp_density(table, "nfet_01v8", 0.5, STUP_HIGH, 0.9)
+    pull_width = math.ceil(PULL_DOWN_MARGIN * fixed_current / pull_density)
+    report.add("start-up pull-down", f"nfet_01v8 W={pull_width:g} L=0.5",
+               f"{PULL_DOWN_MARGIN:g}x the {fixed_current * 1e6:.0f} uA fixed loads at VGS = {STUP_HIGH:g} V "
+               f"({pull_density * 1e6:.1f} uA/um)")
 
     # second stage
     device, length, gmid = SECOND
@@ -251,6 +268,22 @@ def size_cmfb(report, table, unit, opamp):
     report.add("start-up source", f"{LOAD[0]} W=half finger", "a quarter of the reference diode: 5 uA in normal operation, 10 uA when latched")
     report.add("start-up sink", f"{mirror_device} W={STARTUP_SINK_UNITS * unit:g} L={mirror_length}",
                f"{STARTUP_SINK_UNITS:g} unit: the source wins only when over 75% of the tail is on the vcm side")
+    size_absolute_detect(report, table)
+
+
+def size_absolute_detect(report, table):
+    """The second start-up detect, which needs no vcm: latched outputs pull
+    vcm down through the gate bodies, so the first detect cannot see them."""
+    pull_up = ABSOLUTE_PULL_UP
+    density = _interp_density(table, "nfet_01v8_lvt", 1.0, 0.9, 0.9)
+    width = ABSOLUTE_SENSE_W
+    vgs_trip = _interp_vgs(table, "nfet_01v8_lvt", 1.0, pull_up / width, 0.9)
+    report.add("absolute detect", f"nfet_01v8_lvt W={width:g} L=1",
+               f"sinks {density * width * 1e6:.0f} uA at a 0.9 V output common mode against the "
+               f"{pull_up * 1e6:.1f} uA pull-up, trips below {vgs_trip:.2f} V (tt)")
+    report.add("detect pull-up", f"pfet_01v8_lvt W=5 L=1, 2 of them",
+               f"mirror of a quarter bias unit, {pull_up * 1e6:.1f} uA")
+    report.add("detect follower", "nfet_01v8 W=2 L=0.5", "drives stup to about 0.9 V over the 7.5 uA sink")
 
 
 def size_vcm(report):

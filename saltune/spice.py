@@ -87,6 +87,9 @@ def run(deck, workdir, name):
     match = FATAL.search(log)
     if match:
         raise SimulationError(f"ngspice reported '{match.group(0).strip()}' on {deck_path}; see {log_path}")
+    if "Transient op started" in log:
+        raise SimulationError(f"the operating point of {deck_path} converged only by the transient "
+                              f"fallback, which can leave a latch unsettled; see {log_path}")
     return log
 
 

@@ -116,3 +116,22 @@ def test_write_sv_table():
     assert len(lines) == 18
     with pytest.raises(ValueError):
         write_sv_table(PLAN_TABLE[::-1])
+
+
+def test_code_steps_pick_the_largest_step_in_either_place():
+    from saltune.levels import code_steps_pct
+    early = [100, 110, 113, 116.4]
+    late = [100, 103, 106.1, 116.7]
+    assert code_steps_pct(early)[0] == pytest.approx(10.0)
+    assert code_steps_pct(late)[0] == pytest.approx(10.0, rel=1e-3)
+    assert code_steps_pct(early)[1] == pytest.approx(2.727, rel=1e-3)
+
+
+def test_code_steps_fail_on_a_falling_or_garbled_record():
+    from saltune.levels import code_steps_pct
+    with pytest.raises(ValueError):
+        code_steps_pct([100, 105, 104])
+    with pytest.raises(ValueError):
+        code_steps_pct([100])
+    with pytest.raises(ValueError):
+        code_steps_pct([100, float("nan")])

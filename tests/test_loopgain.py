@@ -67,3 +67,18 @@ def test_margins_fails_with_no_crossing_or_unequal_arrays():
         margins(frequency, two_pole(frequency, 1e9, 1e9, 1e12))
     with pytest.raises(ValueError):
         margins(frequency[:10], two_pole(frequency, 1e4, 1e3, 10e6))
+
+
+def test_worst_margin_over_both_amplifiers_and_phases():
+    from saltune.loopbench import worst_margin
+    found = {
+        ("int1", "dm", "p1"): (2e8, 72.0), ("int1", "dm", "p2"): (2e8, 61.0),
+        ("int2", "dm", "p1"): (2e8, 69.0), ("int2", "dm", "p2"): (2e8, 70.0),
+        ("int1", "cm", "p1"): (1e7, 80.0), ("int1", "cm", "p2"): (1e7, 79.0),
+        ("int2", "cm", "p1"): (1e7, 58.0), ("int2", "cm", "p2"): (1e7, 78.0),
+    }
+    assert worst_margin(found, "dm") == 61.0
+    assert worst_margin(found, "cm") == 58.0
+    del found[("int2", "cm", "p1")]
+    with pytest.raises(ValueError):
+        worst_margin(found, "cm")

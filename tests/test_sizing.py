@@ -38,7 +38,8 @@ def test_gate_widths_meet_ron_and_round_up():
 
 def test_divider_and_geometry():
     assert sizing.divider(1.8, 5e-6) == pytest.approx(180e3)
-    assert sizing.resistor_length(1.5e3, 1.41) == pytest.approx(6.51, rel=1e-2)
+    # (1500 - 345.8 / 1.566) / 325 x 1.41 - 0.247
+    assert sizing.resistor_length(1.5e3, 1.41) == pytest.approx(5.303, rel=1e-3)
     assert sizing.mim_side(2e-12) == pytest.approx(31.62, rel=1e-3)
 
 

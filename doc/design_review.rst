@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by hand arithmetic on kit model
+parameters, and fixed as below. A second reading of the plan and the
+specification added the start-up case at the end. Each row names the test or
+run that covers it. Figures quoted here are from the schematic at tt unless a
+row says otherwise, and the README's table names the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - A disconnected resistor end floats to its source voltage and dumps
+       C(Vs - vcm) into the summing node at each reconnection, about 2 to 3%
+       of G(code 0) at the switching codes only, so code 0 to 1 steps over 8%.
+     - blocks code_step
+     - Each disconnected pair is parked: a gate on the other phase joins its
+       p and n free ends (circuits/sw2r.spice, XK1 and XK2).
+     - sw2r bench (G(n)/G(0) at n = 0, 1, 2, 31, 32 against the ideal ratio,
+       every corner); code_range row.
+   * - 2
+     - Parking alone with 32 half slots leaves the best 16-code table at a
+       6.96% step.
+     - blocks code_step
+     - 65 levels, odd levels alternating n and n+1 half slots. The code table
+       lives in rtl/duty_gen.sv and saltune/levels.py can derive it from
+       measured cutoffs.
+     - tests/test_levels.py rejects a table with a step over 6.5%;
+       rtl/duty_gen_tb.sv checks every level 0 to 64 (n = 1 included);
+       code_range at every corner.
+   * - 3
+     - With gate bodies at ground and vdd, body effect leaves the lvt gates
+       near threshold at ss_cold, so Ron below 1% of R1 cannot be reached.
+     - blocks cutoff rows at ss_cold
+     - Gate bodies at vcm; gates sized by saltune/sizing.py for 0.8% of R1 at
+       ss_cold.
+     - sw2r bench prints Ron of each branch's gate pair at vcm +- 50 mV
+       against its R1; the project row gate_ron holds it to 1% at every
+       corner.
+   * - 4
+     - A CMFB on the second-stage sinks alone leaves the first-stage common
+       mode to mismatch, which drives it to a rail at ss_cold.
+     - blocks startup, pm rows
+     - The CMFB drives three of the eight first-stage load fingers; one long
+       tail device with VDSAT below 80 mV.
+     - loop bench prints tail VDS - VDSAT, first-stage common mode and
+       second-stage current at every corner; startup row.
+   * - 5
+     - Ramp slopes read op-amp offset as conductance (6.6% for 1.5 mV and a
+       0.1 V step), which the trim follows and the mismatch row hides.
+     - hides a miss in cutoff_trimmed_mismatch
+     - Each slope is taken with +dV and -dV and half the difference is used
+       (saltune/ramp.py).
+     - tests/test_ramp.py with offset ramps in both step orders. The bench
+       run with a skewed input pair has not been made yet.
+   * - 6
+     - Ramp slopes see the op-amp's gain loss but not its excess phase, so at
+       40 MHz GBW the slope cutoff and a model built on it are off.
+     - degrades model_gain and range margins
+     - GBW of at least 100 MHz (161 MHz in the op-amp bench, 180 to 240 MHz
+       in the filter's loops).
+     - filter_sine prints its 500 kHz gain against the biquad from the same
+       corner's ramp slopes. The model and its finite-GBW test are not built.
+   * - 7
+     - Trim residue and temperature drift are fixed at a corner, so they add
+       linearly, not as an RSS.
+     - degrades cutoff_trimmed
+     - Linear budget; dead time held near 0.4 ns.
+     - cutoff bench prints the trimmed code, the 27 C residue and the drift
+       apart; tests/test_trim.py with the target exactly mid-step. The
+       outside-CI run at a process point with 500 kHz mid-step is not made.
+   * - 8
+     - Duty-weighting each phase's input-referred PSD averages resistance,
+       not conductance (+17%), and the plan's noise sum was wrong.
+     - wrong figure, stretch row
+     - Noise combined as currents through each phase's input resistance and
+       referred back through the duty-averaged one (saltune/noise.py).
+     - tests/test_noise.py returns 4kT x 21.0 kOhm in both orders and fails
+       on a garbled input; noise row.
+   * - 9
+     - Poly CD follows the FET corner, so at the crossings (ss FETs with low
+       passives, ff with high) narrow units need a wider span.
+     - degrades range at the crossings
+     - Units 2.85 um wide.
+     - code_range at both crossings, outside CI. This belongs to the corner
+       stage and has not been run.
+   * - 10
+     - RQ built from the R3 unit cannot keep R2/R1 = 9/4, so Q moves across
+       codes.
+     - minor
+     - Each branch has a unit of its own length, R1 four units and R2 nine.
+     - filter_sine at codes 0, 8 and 15, outside CI. This belongs to the
+       corner stage and has not been run.
+   * - 11
+     - The locked rows imply about 170 ramp evaluations and 90 us of
+       whole-filter transients, so 30 minutes on 8 cores needs each
+       evaluation within 30 s.
+     - degrades the CI budget
+     - Four half windows of four periods per evaluation (1.9 us); each
+       bench's CPU time recorded.
+     - README results table gives each bench's CPU time and the CI run's
+       time.
+   * - 12
+     - With the preceding stage switched off, the inputs fall to 0 V, the
+       input pairs turn off, the fixed loads pull the first stages up and the
+       outputs latch at 0 V, and int2 follows int1. Found at ss_cold, 1.7 V.
+     - blocks recovery
+     - A start-up pull-down on each first-stage output, driven by two detects
+       in cmfb, one against vcm and one against an absolute threshold,
+       because the latched outputs also pull vcm down through the gate
+       bodies (doc/failures/latched-outputs-and-vcm.md).
+     - restart bench (inputs at 0 V for 2 us, then released) and its project
+       row, at every corner.
