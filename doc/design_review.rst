@@ -58,8 +58,10 @@ row says otherwise, and the README's table names the run that made them.
      - hides a miss in cutoff_trimmed_mismatch
      - Each slope is taken with +dV and -dV and half the difference is used
        (saltune/ramp.py).
-     - tests/test_ramp.py with offset ramps in both step orders. The bench
-       run with a skewed input pair has not been made yet.
+     - tests/test_ramp.py with offset ramps in both step orders. A run
+       outside CI at tt, code 8, with XM1 of both op-amps 4% wider (about
+       3 mV of offset at gm/ID 15) gave R3, RQ and R2 within 0.03% of the
+       balanced pair.
    * - 6
      - Ramp slopes see the op-amp's gain loss but not its excess phase, so at
        40 MHz GBW the slope cutoff and a model built on it are off.
@@ -67,7 +69,9 @@ row says otherwise, and the README's table names the run that made them.
      - GBW of at least 100 MHz (161 MHz in the op-amp bench, 180 to 240 MHz
        in the filter's loops).
      - filter_sine prints its 500 kHz gain against the biquad from the same
-       corner's ramp slopes. The model and its finite-GBW test are not built.
+       corner's ramp slopes: 0.10 dB apart at tt, against 0.05 dB in the
+       plan, so the model must carry each op-amp's unity-gain frequency and
+       second pole. The model and its finite-GBW test are not built.
    * - 7
      - Trim residue and temperature drift are fixed at a corner, so they add
        linearly, not as an RSS.

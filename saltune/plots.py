@@ -16,9 +16,13 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
 def _runs(build, bench):
-    """Run folders of a bench, from a whole run or from signoff sim."""
-    found = sorted(Path(build).glob(f"saltune*/spec/{bench}/*"))
-    return [path for path in found if path.is_dir()]
+    """Run folders of a bench, from the whole run if there is one, else from
+    signoff sim of that bench."""
+    for folder in ("saltune", f"saltune.sim.{bench}"):
+        found = sorted(path for path in (Path(build) / folder / "spec" / bench).glob("*") if path.is_dir())
+        if found:
+            return found
+    return []
 
 
 def code_range(build, out):
@@ -32,7 +36,7 @@ def code_range(build, out):
         if len(values) != 16:
             raise ValueError(f"{log} holds {len(values)} of the 16 code cutoffs")
         codes = range(16)
-        axis.plot(codes, [float(values[str(code)]) for code in codes], "o-", label=run.name)
+        axis.plot(codes, [float(values[str(code)]) for code in codes], "o-", label=run.name.split("_temp")[0])
         plotted += 1
     if not plotted:
         raise ValueError(f"no code_range run under {build}")
@@ -75,8 +79,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("build", help="signoff's build folder, such as build/signoff")
     parser.add_argument("out", help="folder for the PNG files")
-    parser.add_argument("plots", nargs="*", choices=sorted(PLOTS), default=sorted(PLOTS))
+    parser.add_argument("plots", nargs="*", help=f"any of {', '.join(sorted(PLOTS))} (default: all)")
     args = parser.parse_args(argv)
+    unknown = set(args.plots) - set(PLOTS)
+    if unknown:
+        parser.error(f"unknown plot {', '.join(sorted(unknown))}")
+    args.plots = args.plots or sorted(PLOTS)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     status = 0
