@@ -43,7 +43,7 @@ plots: venv
 # TESTS
 test: pytest signoff
 
-pytest: venv logic
+pytest: venv logic gmid
 	$(PYTHON) -m pytest -q
 
 signoff: venv logic

@@ -88,8 +88,9 @@ def test_deck_holds_every_device_and_corner_settings(tmp_path):
     assert "@m.xnfet_01v8_lvt_0.msky130_fd_pr__nfet_01v8_lvt[gm]" in text
 
 
-@pytest.mark.skipif(not (gmid.TABLE_DIR / "tt.npz").exists(), reason="needs `make gmid` (python -m saltune.gmid) first")
 def test_generated_table_is_plausible():
+    if not (gmid.TABLE_DIR / "tt.npz").exists():
+        pytest.fail("build/gmid has no tt table: run make gmid (python -m saltune.gmid) first")
     table = Table.load("tt")
     gm_over_id = table.at_vgs("nfet_01v8_lvt", 0.15, 0.6, "gmid")
     assert 10 < gm_over_id < 30

@@ -98,8 +98,9 @@ def test_empty_netlist_fails(cells):
         convert("/* nothing */\n", cells)
 
 
-@pytest.mark.skipif(not KIT_CELLS.exists(), reason="sky130A kit not installed")
 def test_kit_port_orders():
+    if not KIT_CELLS.exists():
+        pytest.fail(f"the kit's cell library is missing at {KIT_CELLS}")
     ports = read_cell_ports(KIT_CELLS)
     assert ports["sky130_fd_sc_hd__buf_4"] == ["A", "VGND", "VNB", "VPB", "VPWR", "X"]
     assert ports["sky130_fd_sc_hd__dfrtn_1"] == ["CLK_N", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
