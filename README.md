@@ -7,19 +7,22 @@ The filter is a fully differential Tow-Thomas loop of two active-RC integrators.
 ## Block diagram
 
 ```
- code[3:0] rst_n clk                      p1 p1b p2 p2b (to every branch)
-     |       |    |                     +------------------------------------+
-  +--v-------v----v--+  duty  +-------+ | +------------+                     |
-  | duty_gen (RTL,   |------->| buf_4 |-->| nonoverlap |---------------------+
-  | sky130_fd_sc_hd) |        +-------+ | +------------+                     |
-  +------------------+                  |                                    |
- inp/inn --[Rin sw2r]--+--> int1 --bp--[R2 sw2r]--> int2 --+--> outp/outn   |
-                       |     ^   |  ota + cmfb, 15 pF       |  ota + cmfb    |
-                       |     +--[RQ sw2r]                  |                |
-                       +---------[R3 sw2r, crossed]<--------+                |
- ibias 10 uA --> bias --> vbn (both op-amps)    vdd --> vcm_ref --> vcm      |
-                                                saltune_core ----------------+
+ code[3:0] rst_n clk
+     |       |    |
+ +---v-------v----v---+  duty  +-------+     +------------+  p1 p1b p2 p2b
+ | duty_gen           |------->| buf_4 |---->| nonoverlap |----> every branch
+ | (sky130_fd_sc_hd)  |        +-------+     +------------+
+ +--------------------+
+
+ inp/inn --[Rin]--+--> int1 --bp--[R2]--> int2 --+--> outp/outn
+                  |     ^    |                   |
+                  |     +-[RQ]                   |
+                  +-------[R3, crossed]<---------+
+
+ ibias 10 uA --> bias --> vbn (both op-amps)
+ vdd --> vcm_ref --> vcm (CMFB, gate bodies and pin)
 ```
+Each bracketed resistor is a switched-2R branch (circuits/sw2r.spice). int1 and int2 each hold an ota, its cmfb and 15 pF per side; saltune_core holds buf_4 and everything after it.
 
 ## Ports
 
@@ -36,38 +39,38 @@ The filter is a fully differential Tow-Thomas loop of two active-RC integrators.
 
 ## Results
 
-Every figure below comes from the schematic (transistor-level SPICE with junction areas and estimated wire loads, no layout yet), in the whole run `signoff run signoff/saltune.toml` of 2026-12-23 on 8 cores, at the three locked corners (tt 27 C 1.8 V; ss_cold -40 C 1.7 V with res and cap high; ff_hot 85 C 1.9 V with res and cap low). The bench is named beside each figure. CPU time is the sum over the bench's runs in that same whole run.
+Every figure below comes from the schematic (transistor-level SPICE with junction areas and estimated wire loads, no layout yet), in the CI run `bash .ci/run` on a clean clone of commit 0cb4427 (2026-12-23, 8 cores), which runs `signoff run signoff/saltune.toml`, at the three locked corners (tt 27 C 1.8 V; ss_cold -40 C 1.7 V with res and cap high; ff_hot 85 C 1.9 V with res and cap low). The bench is named beside each figure. CPU time is the sum over the bench's runs in that same whole run.
 
 | Row | Limit | Worst figure | Where | Bench | CPU |
 |---|---|---|---|---|---|
-| range_low | at most 440 kHz | 427.5 kHz | ff_hot, 27 C | code_range | 828 s (3 runs) |
+| range_low | at most 440 kHz | 427.5 kHz | ff_hot, 27 C | code_range | 776 s (3 runs) |
 | range_high | at least 560 kHz | 566.4 kHz | ss_cold, 27 C | code_range | |
 | code_step | at most 7% | 6.46% | ff_hot, 27 C | code_range | |
-| cutoff_trimmed | 460 to 540 kHz | 474.4 kHz (range 474.4 to 522.6) | tt, 85 C, 1.7 V | cutoff | 1786 s (20 runs) |
+| cutoff_trimmed | 460 to 540 kHz | 474.4 kHz (range 474.4 to 522.6) | tt, 85 C, 1.7 V | cutoff | 1676 s (20 runs) |
 | cutoff_trimmed_mismatch | 460 to 540 kHz | 474.4 kHz (4 samples, both ends) | tt, 85 C | cutoff | |
-| noise (estimate from .noise) | at most 60 nV/rtHz | 44.6 nV/rtHz | ff_hot | noise | about 20 s a run |
+| noise (estimate from .noise) | at most 60 nV/rtHz | 44.6 nV/rtHz | ff_hot | noise | 3 s a run (signoff sim at tt) |
 | noise_stretch | at most 45 nV/rtHz | 44.6 nV/rtHz (met) | ff_hot | noise | |
-| hd3 | at most -50 dBc | -92.4 dBc | tt | hd3 | 119 s |
+| hd3 | at most -50 dBc | -92.4 dBc | tt | hd3 | 108 s |
 | hd3_stretch | at most -60 dBc | -92.4 dBc (met) | tt | hd3 | |
-| pm_opamp | at least 55 deg | 65.3 deg | ss_cold | loop | 39 s (3 runs) |
+| pm_opamp | at least 55 deg | 65.3 deg | ss_cold | loop | 41 s (3 runs) |
 | pm_cmfb | at least 55 deg | 70.0 deg | ff_hot | loop | |
-| startup | at most 10 us | 1.02 us | ss_cold | startup | 219 s (3 runs) |
-| power | at most 6 mW | 3.34 mW | tt | power | 187 s |
-| lowpass_typ | -3.7 to -2.3 dB | -3.075 dB | tt | filter_sine | 195 s |
-| lowpass_corners | 5.5 to 6.5 dB | 6.07 dB (range 5.98 to 6.07) | ss_cold | filter_step | 114 s (3 runs) |
-| restart (project row) | at most 5 us | 0.53 us | ff_hot | restart | 271 s (3 runs) |
-| gate_ron (project row) | at most 1% of R1 | 0.71% | ss_cold | sw2r | 82 s (3 runs) |
+| startup | at most 10 us | 1.02 us | ss_cold | startup | 187 s (3 runs) |
+| power | at most 6 mW | 3.34 mW | tt | power | 163 s |
+| lowpass_typ | -3.7 to -2.3 dB | -3.075 dB | tt | filter_sine | 176 s |
+| lowpass_corners | 5.5 to 6.5 dB | 6.07 dB (range 5.98 to 6.07) | ss_cold | filter_step | 87 s (3 runs) |
+| restart (project row) | at most 5 us | 0.53 us | ff_hot | restart | 240 s (3 runs) |
+| gate_ron (project row) | at most 1% of R1 | 0.71% | ss_cold | sw2r | 71 s (3 runs) |
 | model_gain | -0.2 to 0.2 dB | not measured | | model not built | |
 | logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | not measured | | not built | |
 
-The spec check of that run took 556 s on 8 cores and ended SIGNOFF OPEN, with only the rows of parts not yet built failing, each listed in signoff/pending. The whole CI run (`.ci/run`, build and tests included) is timed at its end; the figure for the last landing is in the closing note of the change that landed it.
+The whole CI run took 554 s on 8 cores, of which the spec check took 514 s, and ended SIGNOFF OPEN, with only the rows of parts not yet built failing, each listed in signoff/pending. The CPU time of all benches together is about 56 minutes, so a 2-core machine would need about 30 minutes.
 
-Other figures printed by the same run:
+Other figures printed by the same run (a whole `signoff run` just before it gave the same figures):
 
 - Trim at 27 C picks code 8 at tt (490.5 kHz, -1.9%), code 13 at ss_cold (-0.4%) and code 3 at ff_hot (-1.7%). The drift from the trim is -3.2 to -3.4% at 85 C and +2.8 to +3.1% at -40 C.
 - filter_sine: 5.995 dB at 100 kHz and 2.920 dB at 500 kHz. The biquad from the same corner's ramp slopes gives -3.180 dB at 500 kHz relative to 100 kHz, so the transistors read 0.10 dB higher (the ramp slopes do not see the op-amps' excess phase, which raises Q).
 - loop: differential unity-gain frequency 110 to 320 MHz, tail VDS - VDSAT 0.137 V at ss_cold, first-stage common mode 0.914 V at ss_cold, second-stage current 319 to 330 uA.
-- sw2r: G(n)/G(0) against 1 + 1.25 n/32 is within -0.24% (n = 1) to -0.60% (n = 32) on the R2 branch at ss_cold and within -1.75% on the int1 branches, where the gate resistance and int1's lower feedback factor read as lost conductance.
+- sw2r: G(n)/G(0) against the ideal 1 + 1.25 n/32 reads -0.2% at n = 1 and -0.6 to -0.7% at n = 32 on the R2 branch (int2), and down to -2.4% at n = 31 and 32 on int1's R3 and RQ branches (ff_hot), where the gate resistance and int1's lower loop gain read as lost conductance. At n = 1 every branch reads below the ideal ratio, not above it as a charge dump at reconnection would make it.
 - power: 3.27 mW analog and 0.07 mW for the generator as kit-cell transistors (82 cells).
 
 ![Code range](doc/code_range.png)
