@@ -177,25 +177,14 @@ def power(corner):
         f"VDDL vddl 0 {vdd:g}",
         "IB vdd ibias 10u",
         "RIB vdd ibias 1Meg",
-        "* GENERATOR",
-        f"VCLK clks 0 PULSE(0 {vdd:g} 0 0.2n 0.2n {fixture.CLOCK_PERIOD / 2 - 0.2e-9:.4g} "
-        f"{fixture.CLOCK_PERIOD:.4g})",
-        f"RCLK clks clk {fixture.CLOCK_OHMS}",
-        f"VRST rst_n 0 PWL(0 0 20n 0 20.2n {vdd:g})",
     ]
-    for bit in range(4):
-        lines.append(f"VC{bit} code{bit} 0 {vdd * ((code >> bit) & 1):g}")
+    lines += fixture.generator_inputs(code, vdd)
     lines += [
         "XGEN clk rst_n code0 code1 code2 code3 duty vddl 0 duty_gen_cells",
         "* FILTER",
         "XDUT inp inn outp outn vcm duty ibias vdd 0 saltune_core",
-        f"VSP inp_s 0 {vcm:g}",
-        f"VSN inn_s 0 {vcm:g}",
-        f"RSP inp_s inp {fixture.SOURCE_OHMS}",
-        f"RSN inn_s inn {fixture.SOURCE_OHMS}",
-        f"CLP outp 0 {fixture.LOAD_FARADS:g}",
-        f"CLN outn 0 {fixture.LOAD_FARADS:g}",
     ]
+    lines += fixture.filter_io(vcm)
     lines += fixture.nodesets(vdd, False, prefix="xdut.", outputs=("outp", "outn", "xdut.bpp", "xdut.bpn"))
     lines += [
         ".control",

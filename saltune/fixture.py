@@ -19,22 +19,28 @@ def supplies(vdd):
     ]
 
 
-def generator(code, vdd, reset_release=20e-9):
-    """160 MHz clock through 50 Ohm, the duty generator in Icarus, and its
-    bridge into the kit's buf_4, which the design itself contains."""
-    if not GENERATOR.exists():
-        raise FileNotFoundError(f"{GENERATOR} is missing; run make logic")
-    bits = [(code >> bit) & 1 for bit in range(4)]
+def generator_inputs(code, vdd, reset_release=20e-9):
+    """160 MHz clock through 50 Ohm with 0.2 ns edges, reset and the code pins."""
     lines = [
-        "* DUTY GENERATOR",
+        "* GENERATOR INPUTS",
         f"VCLK clks 0 PULSE(0 {vdd:g} 0 0.2n 0.2n {CLOCK_PERIOD / 2 - 0.2e-9:.4g} {CLOCK_PERIOD:.4g})",
         f"RCLK clks clk {CLOCK_OHMS}",
         "CCLK clk 0 5f",
         f"VRST rst_n 0 PWL(0 0 {reset_release:.6g} 0 {reset_release + 0.2e-9:.6g} {vdd:g})",
     ]
-    for bit, value in enumerate(bits):
-        lines.append(f"VC{bit} code{bit} 0 {vdd * value:g}")
+    for bit in range(4):
+        lines.append(f"VC{bit} code{bit} 0 {vdd * ((code >> bit) & 1):g}")
+    return lines
+
+
+def generator(code, vdd, reset_release=20e-9):
+    """The duty generator in Icarus and its bridge into the kit's buf_4,
+    which the design itself contains."""
+    if not GENERATOR.exists():
+        raise FileNotFoundError(f"{GENERATOR} is missing; run make logic")
+    lines = generator_inputs(code, vdd, reset_release)
     lines += [
+        "* DUTY GENERATOR",
         # Icarus takes a vector port most significant bit first
         "AIN [clk rst_n code3 code2 code1 code0] [clk_d rst_d c3_d c2_d c1_d c0_d] adc_in",
         f".model adc_in adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p)",
@@ -46,6 +52,19 @@ def generator(code, vdd, reset_release=20e-9):
         f".model dac_out dac_bridge(out_low=0 out_high={vdd:g} out_undef=0 t_rise=0.1n t_fall=0.1n)",
     ]
     return lines
+
+
+def filter_io(vcm):
+    """Inputs held at vcm through 100 Ohm, and the 2 pF loads."""
+    return [
+        "* INPUTS AND LOADS",
+        f"VSP inp_s 0 {vcm:g}",
+        f"VSN inn_s 0 {vcm:g}",
+        f"RSP inp_s inp {SOURCE_OHMS}",
+        f"RSN inn_s inn {SOURCE_OHMS}",
+        f"CLP outp 0 {LOAD_FARADS:g}",
+        f"CLN outn 0 {LOAD_FARADS:g}",
+    ]
 
 
 def pulse_duty(half_slots, vdd):

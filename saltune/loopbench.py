@@ -46,13 +46,8 @@ def deck(corner, duty_high):
         "* FILTER",
         "X1 inp inn outn outp bpp bpn bpp bpn p1 p1b p2 p2b vcm vbn vdd 0 int1_probe",
         "X2 bpp bpn outp outn p1 p1b p2 p2b vcm vbn vdd 0 int2_probe",
-        f"CLP outp 0 {fixture.LOAD_FARADS:g}",
-        f"CLN outn 0 {fixture.LOAD_FARADS:g}",
-        f"VSP inp_s 0 {vcm:g}",
-        f"VSN inn_s 0 {vcm:g}",
-        f"RSP inp_s inp {fixture.SOURCE_OHMS}",
-        f"RSN inn_s inn {fixture.SOURCE_OHMS}",
     ]
+    lines += fixture.filter_io(vcm)
     lines += fixture.nodesets(vdd, duty_high)
     lines += [
         ".control",
