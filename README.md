@@ -68,7 +68,7 @@ The whole CI run took 554 s on 8 cores, of which the spec check took 514 s, and 
 Other figures printed by the same run (a whole `signoff run` just before it gave the same figures):
 
 - Trim at 27 C picks code 8 at tt (490.5 kHz, -1.9%), code 13 at ss_cold (-0.4%) and code 3 at ff_hot (-1.7%). The drift from the trim is -3.2 to -3.4% at 85 C and +2.8 to +3.1% at -40 C.
-- filter_sine: 5.995 dB at 100 kHz and 2.920 dB at 500 kHz. The biquad from the same corner's ramp slopes gives -3.180 dB at 500 kHz relative to 100 kHz, so the transistors read 0.10 dB higher. Ramp slopes carry no excess phase of the loop, from the op-amps or from the switching, and excess phase raises Q; the two sources have not been separated yet.
+- filter_sine: 5.995 dB at 100 kHz and 2.920 dB at 500 kHz. The biquad from the same corner's ramp slopes gives -3.180 dB at 500 kHz relative to 100 kHz, so the transistors read 0.10 dB higher. A scratch run outside CI with an ideal op-amp of about 2 GHz gain-bandwidth in place of ota read 0.098 dB, so the difference comes with the switched branches, not with the op-amps' gain-bandwidth, and the model will have to carry it.
 - loop: differential unity-gain frequency 110 to 320 MHz, tail VDS - VDSAT 0.137 V at ss_cold, first-stage common mode 0.914 V at ss_cold, second-stage current 319 to 330 uA.
 - sw2r: G(n)/G(0) against the ideal 1 + 1.25 n/32 reads -0.2% at n = 1 and -0.6 to -0.7% at n = 32 on the R2 branch (int2), and down to -2.4% at n = 31 and 32 on int1's R3 and RQ branches (ff_hot), where the gate resistance and int1's lower loop gain read as lost conductance. At n = 1 every branch reads below the ideal ratio, not above it as a charge dump at reconnection would make it.
 - power: 3.27 mW analog and 0.07 mW for the generator as kit-cell transistors (82 cells).
