@@ -1,13 +1,11 @@
-"""Command benches that write their own decks: code range, trimmed cutoff
-and the whole filter's sine test at the trimmed code."""
+"""The benches that write their own decks, one function a bench, each
+printing its figures as name = value for signoff."""
 
 import argparse
+import re
+import resource
 import sys
 import time
-
-import re
-
-import numpy as np
 
 from . import biquad, filterdeck, fixture, levels, loopbench, rampslope, spectrum, spice, transient, trim
 
@@ -57,6 +55,7 @@ def cutoff(corner):
 def filter_sine(corner):
     code, rates = trimmed(corner)
     gains = filterdeck.sine_gains(corner, code)
+    # Rin's rate only scales both gains, so R3's stands in for it
     model = (biquad.gain_db(500e3, rates["r3"], rates["r3"], rates["rq"], rates["r2"])
              - biquad.gain_db(100e3, rates["r3"], rates["r3"], rates["rq"], rates["r2"]))
     say("code", code)
@@ -300,7 +299,6 @@ def main(argv=None):
 
 
 def _children_cpu():
-    import resource
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
 
