@@ -184,7 +184,7 @@ def power(corner):
         "XDUT inp inn outp outn vcm duty ibias vdd 0 saltune_core",
     ]
     lines += fixture.filter_io(vcm)
-    lines += fixture.nodesets(vdd, False, prefix="xdut.", outputs=("outp", "outn", "xdut.bpp", "xdut.bpn"))
+    lines += fixture.core_nodesets(vdd)
     lines += [
         ".control",
         f"tran 0.1n {stop:g}",

@@ -1,9 +1,5 @@
 """Whole-filter transients: the core with its generator, sources and loads."""
 
-import math
-
-import numpy as np
-
 from . import fixture, spectrum, spice, wrdata
 
 MID_CODE = 8
@@ -20,15 +16,11 @@ def deck(corner, code, sources, stop, vdd_lines=None, title="whole filter", step
     lines += [
         "* FILTER",
         "XDUT inp inn outp outn vcm duty ibias vdd 0 saltune_core",
-        f"RSP inp_s inp {fixture.SOURCE_OHMS}",
-        f"RSN inn_s inn {fixture.SOURCE_OHMS}",
-        f"CLP outp 0 {fixture.LOAD_FARADS:g}",
-        f"CLN outn 0 {fixture.LOAD_FARADS:g}",
-        "* SOURCES",
     ]
-    lines += sources
+    lines += fixture.filter_ports()
+    lines += ["* SOURCES"] + sources
     if nodeset:
-        lines += fixture.nodesets(vdd, False, prefix="xdut.", outputs=("outp", "outn", "xdut.bpp", "xdut.bpn"))
+        lines += fixture.core_nodesets(vdd)
     lines += [
         ".control",
         "set wr_singlescale",

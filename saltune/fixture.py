@@ -54,17 +54,20 @@ def generator(code, vdd, reset_release=20e-9):
     return lines
 
 
-def filter_io(vcm):
-    """Inputs held at vcm through 100 Ohm, and the 2 pF loads."""
+def filter_ports():
+    """The 100 Ohm source resistors from inp_s and inn_s, and the 2 pF loads."""
     return [
-        "* INPUTS AND LOADS",
-        f"VSP inp_s 0 {vcm:g}",
-        f"VSN inn_s 0 {vcm:g}",
+        "* SOURCE RESISTORS AND LOADS",
         f"RSP inp_s inp {SOURCE_OHMS}",
         f"RSN inn_s inn {SOURCE_OHMS}",
         f"CLP outp 0 {LOAD_FARADS:g}",
         f"CLN outn 0 {LOAD_FARADS:g}",
     ]
+
+
+def filter_io(vcm):
+    """Inputs held at vcm through 100 Ohm, and the 2 pF loads."""
+    return [f"VSP inp_s 0 {vcm:g}", f"VSN inn_s 0 {vcm:g}"] + filter_ports()
 
 
 def pulse_duty(half_slots, vdd):
@@ -103,6 +106,11 @@ def nodesets(vdd, duty_high, prefix="", outputs=("outp", "outn", "bpp", "bpn")):
         f".nodeset {nodes}",
         f".nodeset v({prefix}p1)={high} v({prefix}p1b)={low} v({prefix}p2)={low} v({prefix}p2b)={high}",
     ]
+
+
+def core_nodesets(vdd):
+    """Nodesets of a saltune_core instance named XDUT, with reset holding p2."""
+    return nodesets(vdd, False, prefix="xdut.", outputs=("outp", "outn", "xdut.bpp", "xdut.bpn"))
 
 
 def pwl(points):

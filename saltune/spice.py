@@ -29,7 +29,7 @@ class SimulationError(RuntimeError):
 class Corner:
     """The run's corner, from signoff's environment or given by hand."""
 
-    def __init__(self, name=None, process=None, vdd=None, temp=None, res=None, cap=None, seed=None):
+    def __init__(self, name=None, process=None, vdd=None, temp=None, res=None, cap=None):
         env = os.environ
         self.name = name or env.get("SIGNOFF_CORNER", "tt")
         self.process = process or env.get("SIGNOFF_PROCESS", "tt")
@@ -37,7 +37,6 @@ class Corner:
         self.temp = float(temp if temp is not None else env.get("SIGNOFF_TEMP", 27))
         self.res = res or env.get("SIGNOFF_RES", "nom")
         self.cap = cap or env.get("SIGNOFF_CAP", "nom")
-        self.seed = seed if seed is not None else (env.get("SIGNOFF_SEED") or None)
         self.header = env.get("SIGNOFF_HEADER")
         self.netlist = env.get("SIGNOFF_NETLIST")
         self.workdir = Path(env.get("SIGNOFF_DIR", ROOT / "build/run" / self.name))

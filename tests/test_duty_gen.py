@@ -42,19 +42,13 @@ def test_every_level_and_code(tmp_path):
     assert "unknown outputs after reset: 0" in output
 
 
-def test_bench_catches_a_wrong_table_entry(tmp_path):
+@pytest.mark.parametrize("right, wrong_text", [
+    ("code_level = 7'd27;", "code_level = 7'd26;"),     # a wrong table entry
+    ("toggle ^ period_start", "1'b1"),                  # a missing period toggle
+])
+def test_bench_catches_a_slip(tmp_path, right, wrong_text):
     source = SOURCES[0].read_text()
-    wrong = source.replace("code_level = 7'd27;", "code_level = 7'd26;")
-    assert wrong != source
-    copy = tmp_path / "duty_gen.sv"
-    copy.write_text(wrong)
-    _, failed = summary(run_bench(tmp_path, [copy, SOURCES[1]]))
-    assert failed > 0
-
-
-def test_bench_catches_a_missing_period_toggle(tmp_path):
-    source = SOURCES[0].read_text()
-    wrong = source.replace("toggle ^ period_start", "1'b1")
+    wrong = source.replace(right, wrong_text)
     assert wrong != source
     copy = tmp_path / "duty_gen.sv"
     copy.write_text(wrong)
