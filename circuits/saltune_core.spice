@@ -12,10 +12,18 @@ XV vcm vdd vss vcm_ref
 
 * INTEGRATORS
 X1 inp inn outn outp bpp bpn bpp bpn p1 p1b p2 p2b vcm vbn vdd vss int1
-X2 bpp bpn outp outn p1 p1b p2 p2b vcm vbn vdd vss int2
+X2 bpp bpn outp outn outp outn p1 p1b p2 p2b vcm vbn vdd vss int2
 
 * WIRING
 * The phase lines carry their own estimate in nonoverlap. The buffered duty
 * line is about 200 um.
 CWD dutyb vss 20f
+* Outputs: about 500 um from int2 to int1's R3 array and the pins.
+CWOP outp vss 50f
+CWON outn vss 50f
+* int2's own wiring until its extraction is simulated: 100 um on the outputs
+* plus the MIM bottom plates, 150 um on the summing nodes (not reachable from
+* here, so left out).
+CW2P outp vss 100f
+CW2N outn vss 100f
 .ends

@@ -1,7 +1,9 @@
-.subckt sw2r ap an bp bn p1 p1b p2 p2b vcm vss lu=30 wn=37.7 wp=18.9 wpark=1.3
+.subckt sw2r ap an bp bn e1p e1n e2p e2n p1 p1b p2 p2b vcm vss lu=30 wn=37.7 wp=18.9 wpark=1.3
 * Each resistor is a chain of equal units, R1 four and R2 nine, so R2/R1 = 9/4
 * holds in every branch and the units can sit in common centroid. Units are
-* 2.85 um wide, the kit's standard width at or above 2 um.
+* 2.85 um wide, the kit's standard width at or above 2 um. The resistor ends
+* at the gates (e1p e1n e2p e2n) are ports, so the level above carries their
+* wire loads.
 
 * R1 P SIDE
 XR1P1 ap r1p1 vss sky130_fd_pr__res_high_po W=2.85 L={lu} $ unit, lu sets the branch value
@@ -50,11 +52,4 @@ XG2N e2n bn p2 p2b vcm tgate wn={wn} wp={wp}
 * source common mode, and the source sees the same load in both phases.
 XK1 e1p e1n p2 p2b vcm tgate wn={wpark} wp={wpark}
 XK2 e2p e2n p1 p1b vcm tgate wn={wpark} wp={wpark}
-
-* WIRING
-* About 0.1 fF/um of metal over 150 um from the resistor array to the gates.
-CW1P e1p vss 15f
-CW1N e1n vss 15f
-CW2P e2p vss 15f
-CW2N e2n vss 15f
 .ends

@@ -96,6 +96,16 @@ def phases(duty="duty"):
     ]
 
 
+def core_wiring():
+    """saltune_core's output wire estimates, for benches that build the core
+    from its integrators."""
+    text = (ROOT / "circuits/saltune_core.spice").read_text()
+    lines = [line.replace(" vss ", " 0 ") for line in text.splitlines() if line.startswith(("CWOP", "CWON", "CW2P", "CW2N"))]
+    if len(lines) != 4:
+        raise ValueError("circuits/saltune_core.spice has no four output wire estimates")
+    return ["* OUTPUT WIRING"] + lines
+
+
 def nodesets(vdd, duty_high, prefix="", outputs=("outp", "outn", "bpp", "bpn")):
     """Starting guesses for the operating point: loop nodes at mid supply and
     the phases in the held state. Without them ngspice falls back to a

@@ -10,23 +10,35 @@ from . import fixture, loopgain, spice, wrdata
 
 AMPLIFIERS = ("int1", "int2")
 OUTPUTS = {"int1": ("bpp", "bpn"), "int2": ("outp", "outn")}    # load side of each probe
+# Op-amp side of each probe, and its injection sources
+INNER = {"int1": ("x1.xap", "x1.xan"), "int2": ("aop", "aon")}
+SOURCES = {"int1": ("v.x1.vtp", "v.x1.vtn"), "int2": ("vtp2", "vtn2")}
 MODES = {"dm": -1, "cm": +1}            # sign of the n-side injection
-PROBE = """VTP xap outp DC 0 AC {{lg_v_{name}}}
-VTN xan outn DC 0 AC {{lg_v_{name}*lg_sign}}
-ITP 0 xap DC 0 AC {{lg_i_{name}}}
-ITN 0 xan DC 0 AC {{lg_i_{name}*lg_sign}}"""
+
+
+def probe(name, inner_p, inner_n, outer_p, outer_n, prefix=""):
+    """Zero-valued voltage and current injections between an op-amp's outputs
+    and the nets they drive, one pair a side."""
+    return [
+        f"VTP{prefix} {inner_p} {outer_p} DC 0 AC {{lg_v_{name}}}",
+        f"VTN{prefix} {inner_n} {outer_n} DC 0 AC {{lg_v_{name}*lg_sign}}",
+        f"ITP{prefix} 0 {inner_p} DC 0 AC {{lg_i_{name}}}",
+        f"ITN{prefix} 0 {inner_n} DC 0 AC {{lg_i_{name}*lg_sign}}",
+    ]
 
 
 def probed(level):
-    """The integrator's own file with its op-amp's outputs taken out through
-    a probe, so the bench needs no copy of the integrator."""
+    """int1's own file with its op-amp's outputs taken out through a probe,
+    so the bench needs no copy of the integrator. int2 has its op-amp's
+    outputs as ports, and its probe sits outside it."""
     text = (spice.ROOT / "circuits" / f"{level}.spice").read_text()
     pattern = re.compile(r"^(XA\s+\S+\s+\S+\s+)outp\s+outn\b", re.MULTILINE)
     if len(pattern.findall(text)) != 1:
         raise ValueError(f"circuits/{level}.spice has no single op-amp line 'XA ... outp outn' to probe")
     text = pattern.sub(r"\1xap xan", text)
     text = re.sub(rf"^\.subckt\s+{level}\b", f".subckt {level}_probe", text, flags=re.MULTILINE)
-    text = re.sub(r"^\.ends", PROBE.format(name=level) + "\n.ends", text, flags=re.MULTILINE)
+    lines = "\n".join(probe(level, "xap", "xan", "outp", "outn"))
+    text = re.sub(r"^\.ends", lines + "\n.ends", text, flags=re.MULTILINE)
     return text
 
 
@@ -37,16 +49,17 @@ def deck(corner, duty_high):
     lines += corner.preamble()
     params = " ".join(f"lg_v_{name}=0 lg_i_{name}=0" for name in AMPLIFIERS)
     lines.append(f".param {params} lg_sign=-1")
-    for level in AMPLIFIERS:
-        lines.append(probed(level))
+    lines.append(probed("int1"))
     lines += fixture.supplies(vdd)
     lines += [f"VDUTY dutys 0 {vdd if duty_high else 0:g}", f"RDUTY dutys duty {fixture.CLOCK_OHMS}"]
     lines += fixture.phases()
     lines += [
         "* FILTER",
         "X1 inp inn outn outp bpp bpn bpp bpn p1 p1b p2 p2b vcm vbn vdd 0 int1_probe",
-        "X2 bpp bpn outp outn p1 p1b p2 p2b vcm vbn vdd 0 int2_probe",
+        "X2 bpp bpn aop aon outp outn p1 p1b p2 p2b vcm vbn vdd 0 int2",
     ]
+    lines += probe("int2", "aop", "aon", "outp", "outn", prefix="2")
+    lines += fixture.core_wiring()
     lines += fixture.filter_io(vcm)
     lines += fixture.nodesets(vdd, duty_high)
     lines += [
@@ -68,7 +81,6 @@ def deck(corner, duty_high):
             f"echo int{unit}_second_stage_ua = $&second",
         ]
     for name in AMPLIFIERS:
-        unit = name[-1]
         for mode, sign in MODES.items():
             op = "-" if sign < 0 else "+"
             for injection in ("v", "i"):
@@ -77,9 +89,9 @@ def deck(corner, duty_high):
                     f"alterparam lg_{injection}_{name}=1",
                     "reset",
                     "ac dec 40 1k 3G",
-                    f"let xd = v(x{unit}.xap) {op} v(x{unit}.xan)",
+                    f"let xd = v({INNER[name][0]}) {op} v({INNER[name][1]})",
                     f"let yd = v({OUTPUTS[name][0]}) {op} v({OUTPUTS[name][1]})",
-                    f"let il = i(v.x{unit}.vtp) {op} i(v.x{unit}.vtn)",
+                    f"let il = i({SOURCES[name][0]}) {op} i({SOURCES[name][1]})",
                     f"wrdata {name}_{mode}_{injection}.txt xd yd il",
                     f"alterparam lg_{injection}_{name}=0",
                 ]

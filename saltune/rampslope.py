@@ -46,7 +46,7 @@ def deck(corner, code, temp=None, vdd=None, half_slots=None):
     lines += [
         "* INTEGRATORS",
         "X1 inp inn fp fn qp qn o1p o1n p1 p1b p2 p2b vcm vbn vdd 0 int1",
-        "X2 ap an o2p o2n p1 p1b p2 p2b vcm vbn vdd 0 int2",
+        "X2 ap an o2p o2n o2p o2n p1 p1b p2 p2b vcm vbn vdd 0 int2",
         f"CLP o2p 0 {fixture.LOAD_FARADS:g}",
         f"CLN o2n 0 {fixture.LOAD_FARADS:g}",
         "* BRANCH SOURCES",
