@@ -136,8 +136,20 @@ def loop(corner):
     for (name, mode, phase), (unity, margin) in sorted(found.items()):
         say(f"{name}_{mode}_{phase}_pm_deg", margin)
         say(f"{name}_{mode}_{phase}_ugf_mhz", unity / 1e6)
-    say("pm_opamp_deg", loopbench.worst_margin(found, "dm"))
-    say("pm_cmfb_deg", loopbench.worst_margin(found, "cm"))
+    say("pm_opamp_deg", loopbench.worst_margin(found, ["dm"]))
+    say("pm_cmfb_deg", loopbench.worst_margin(found, ["cm"]))
+
+
+def int2_loop(corner):
+    """int2's loops alone, drawn and extracted, loaded by int1 as schematic."""
+    found, operating = loopbench.run(corner, amplifiers=("int2",))
+    for name, value in sorted(operating.items()):
+        if name.startswith("int2"):
+            say(name, value)
+    for (name, mode, phase), (unity, margin) in sorted(found.items()):
+        say(f"{mode}_{phase}_pm_deg", margin)
+        say(f"{mode}_{phase}_ugf_mhz", unity / 1e6)
+    say("pm_deg", loopbench.worst_margin(found, ["dm", "cm"], amplifiers=("int2",)))
 
 
 GATES = spice.ROOT / "build/logic/duty_gen_cells.spice"
@@ -280,7 +292,7 @@ def sw2r(corner):
 
 BENCHES = {"code_range": code_range, "cutoff": cutoff, "filter_sine": filter_sine,
            "filter_step": filter_step, "hd3": hd3, "startup": startup, "restart": restart,
-           "loop": loop, "sw2r": sw2r, "power": power}
+           "loop": loop, "int2_loop": int2_loop, "sw2r": sw2r, "power": power}
 
 
 def main(argv=None):

@@ -42,7 +42,20 @@ def probed(level):
     return text
 
 
-def deck(corner, duty_high):
+TAIL = "@m.x1.xa.xm0.msky130_fd_pr__nfet_01v8"
+SECOND = "@m.x1.xa.xm5.msky130_fd_pr__pfet_01v8_lvt"
+
+
+def inner_node(corner, name):
+    """Names of the op-amp's inner nets in the integrator's instance: the
+    schematic's hierarchy, or the flat names of an extracted int2."""
+    instance = "x" + name[-1]
+    if corner.netlist and spice.is_flat(corner.netlist, name):
+        return lambda net: f"{instance}.xa_{net}"
+    return lambda net: f"{instance}.xa.{net}"
+
+
+def deck(corner, duty_high, amplifiers=AMPLIFIERS):
     vdd = corner.vdd
     vcm = vdd / 2
     lines = [f"* saltune loop gain, {'p1' if duty_high else 'p2'} held"]
@@ -68,19 +81,24 @@ def deck(corner, duty_high):
         "set wr_vecnames",
         "op",
     ]
-    # Headroom of the tail, first-stage common mode and second-stage current
-    for unit in ("1", "2"):
-        tail = f"@m.x{unit}.xa.xm0.msky130_fd_pr__nfet_01v8"
-        second = f"@m.x{unit}.xa.xm5.msky130_fd_pr__pfet_01v8_lvt"
-        lines += [
-            f"let headroom = {tail}[vds] - {tail}[vdsat]",
-            f"echo int{unit}_tail_headroom_v = $&headroom",
-            f"let first = (v(x{unit}.xa.o1p) + v(x{unit}.xa.o1n)) / 2",
-            f"echo int{unit}_first_stage_cm_v = $&first",
-            f"let second = {second}[id]",
-            f"echo int{unit}_second_stage_ua = $&second",
-        ]
+    # Headroom of the tail, first-stage common mode and second-stage current.
+    # int1 is always the schematic, so its devices can be named. A drawn int2
+    # is flat and renumbered, so only its nets are read.
+    lines += [
+        f"let headroom = {TAIL}[vds] - {TAIL}[vdsat]",
+        "echo int1_tail_headroom_v = $&headroom",
+        f"let second = {SECOND}[id]",
+        "echo int1_second_stage_ua = $&second",
+    ]
     for name in AMPLIFIERS:
+        node = inner_node(corner, name)
+        lines += [
+            f"let vds = v({node('tail')})",
+            f"echo {name}_tail_vds_v = $&vds",
+            f"let first = (v({node('o1p')}) + v({node('o1n')})) / 2",
+            f"echo {name}_first_stage_cm_v = $&first",
+        ]
+    for name in amplifiers:
         for mode, sign in MODES.items():
             op = "-" if sign < 0 else "+"
             for injection in ("v", "i"):
@@ -109,17 +127,17 @@ def loop_of(workdir, name, mode):
     return frequency, loopgain.middlebrook(t_v, t_i)
 
 
-def run(corner):
+def run(corner, amplifiers=AMPLIFIERS):
     """Margins by (amplifier, mode, phase), and the operating point figures."""
     found = {}
     operating = {}
     for duty_high in (True, False):
         phase = "p1" if duty_high else "p2"
         workdir = corner.workdir / f"loop_{phase}"
-        log = spice.run(deck(corner, duty_high), workdir, f"loop_{phase}")
+        log = spice.run(deck(corner, duty_high, amplifiers), workdir, f"loop_{phase}")
         for name, value in spice.measures(log).items():
             operating[f"{name}_{phase}"] = value
-        for name in AMPLIFIERS:
+        for name in amplifiers:
             for mode in MODES:
                 frequency, loop = loop_of(workdir, name, mode)
                 unity, margin = loopgain.margins(frequency, loop)
@@ -127,9 +145,12 @@ def run(corner):
     return found, operating
 
 
-def worst_margin(found, mode):
-    """Smallest phase margin of one mode over both amplifiers and phases."""
-    margins = [margin for (name, kind, phase), (unity, margin) in found.items() if kind == mode]
-    if len(margins) != len(AMPLIFIERS) * 2:
-        raise ValueError(f"{len(margins)} {mode} loops measured, {len(AMPLIFIERS) * 2} expected")
+def worst_margin(found, modes, amplifiers=AMPLIFIERS):
+    """Smallest phase margin of the given modes over the amplifiers and both
+    phases."""
+    margins = [margin for (name, kind, phase), (unity, margin) in found.items()
+               if kind in modes and name in amplifiers]
+    expected = len(amplifiers) * len(modes) * 2
+    if len(margins) != expected:
+        raise ValueError(f"{len(margins)} {'/'.join(modes)} loops measured, {expected} expected")
     return min(margins)

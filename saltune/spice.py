@@ -48,6 +48,14 @@ class Corner:
         if self.header:
             lines.append(f".include {self.header}")
             lines.append(f".include {self.netlist}")
+            # A configuration may hand over only some blocks (int2 drawn, say);
+            # the rest come from circuits/.
+            defined = defined_subcircuits(self.netlist)
+            for leaf in LEAVES:
+                if leaf not in defined:
+                    lines.append(f".include {ROOT / 'circuits' / (leaf + '.spice')}")
+            if not set(KIT_CELLS) <= defined:
+                lines.append(f".include {KIT_CELL_SPICE}")
         else:
             if self.res != "nom" or self.cap != "nom":
                 raise SimulationError("res and cap corners need signoff's header; run through signoff sim")
@@ -57,13 +65,34 @@ class Corner:
             for leaf in LEAVES:
                 lines.append(f".include {ROOT / 'circuits' / (leaf + '.spice')}")
             lines.append(f".include {KIT_CELL_SPICE}")
+        defined = defined_subcircuits(self.netlist) if self.header else set()
         for level in LEVELS:
-            lines.append(f".include {ROOT / 'circuits' / (level + '.spice')}")
+            if level not in defined:
+                lines.append(f".include {ROOT / 'circuits' / (level + '.spice')}")
         if temp is not None:
             lines.append(f".temp {temp:g}")
         if vdd is not None:
             lines.append(f".param vdd={vdd:g}")
         return lines
+
+
+def defined_subcircuits(path):
+    """Names of the subcircuits that a netlist defines, in lower case."""
+    text = Path(path).read_text()
+    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)}
+
+
+def is_flat(path, name):
+    """True when the netlist defines the subcircuit with no subcircuit
+    instances inside, as an extraction does."""
+    text = Path(path).read_text()
+    match = re.search(rf"^\s*\.subckt\s+{re.escape(name)}\b(.*?)^\s*\.ends", text,
+                      re.MULTILINE | re.IGNORECASE | re.DOTALL)
+    if not match:
+        return False
+    body = [line for line in match.group(1).splitlines()[1:] if line.strip() and not line.lstrip().startswith("*")]
+    devices = [line for line in body if not line.lstrip().startswith("+")]
+    return not any(re.match(r"\s*x\S*\s.*\b(ota|cmfb|sw2r|cint|tgate)\b", line, re.IGNORECASE) for line in devices)
 
 
 def run(deck, workdir, name):

@@ -77,8 +77,12 @@ def test_worst_margin_over_both_amplifiers_and_phases():
         ("int1", "cm", "p1"): (1e7, 80.0), ("int1", "cm", "p2"): (1e7, 79.0),
         ("int2", "cm", "p1"): (1e7, 58.0), ("int2", "cm", "p2"): (1e7, 78.0),
     }
-    assert worst_margin(found, "dm") == 61.0
-    assert worst_margin(found, "cm") == 58.0
+    assert worst_margin(found, ["dm"]) == 61.0
+    assert worst_margin(found, ["cm"]) == 58.0
+    assert worst_margin(found, ["dm", "cm"], amplifiers=("int2",)) == 58.0
+    assert worst_margin(found, ["dm", "cm"], amplifiers=("int1",)) == 61.0
     del found[("int2", "cm", "p1")]
     with pytest.raises(ValueError):
-        worst_margin(found, "cm")
+        worst_margin(found, ["cm"])
+    with pytest.raises(ValueError):
+        worst_margin(found, ["dm", "cm"], amplifiers=("int2",))

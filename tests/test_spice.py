@@ -28,3 +28,23 @@ def test_run_returns_the_log_of_a_good_deck(tmp_path):
     deck = "divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.control\nop\necho vb = $&v(b)\n.endc\n.end\n"
     log = spice.run(deck, tmp_path, "good")
     assert spice.measures(log)["vb"] == pytest.approx(0.75)
+
+
+def test_defined_subcircuits_lists_each_name(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt int2 a b\nR1 a b 1k\n.ends\n  .SUBCKT Ota x y\n.ends\n* .subckt note z\n")
+    assert spice.defined_subcircuits(netlist) == {"int2", "ota"}
+
+
+def test_defined_subcircuits_fails_on_a_missing_netlist(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        spice.defined_subcircuits(tmp_path / "none.spice")
+
+
+def test_is_flat_tells_an_extraction_from_a_schematic(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt int2 a b\nXA a b c ota\nXR2 a b sw2r lu=30\n.ends\n"
+                       ".subckt int1 a b\nX0 a b vss sky130_fd_pr__res_high_po w=2.85 l=30\nC1 a 0 1f\n.ends\n")
+    assert not spice.is_flat(netlist, "int2")
+    assert spice.is_flat(netlist, "int1")
+    assert not spice.is_flat(netlist, "int3")
