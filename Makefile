@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include logic/Makefile.inc
 
-.PHONY: all venv gmid sizing sim plots test pytest signoff clean
+.PHONY: all venv gmid sizing sim plots levels test pytest signoff clean
 
 all: logic gmid sizing
 
@@ -39,6 +39,15 @@ sim: venv logic
 # Datasheet plots from a whole signoff run
 plots: venv
 	$(PYTHON) -m saltune.plots build/signoff doc
+
+# LEVEL TABLE
+# Ramp-slope cutoffs against the level at the three locked corners, outside
+# CI, and the code-to-level table derived from them. LEVELS_WRITE=1 writes
+# the table into the RTL.
+LEVELS_OUT := build/records/levels
+levels: venv logic
+	signoff sim benches/records.toml level_cutoffs --corner tt,ss_cold,ff_hot -j 2 --out $(LEVELS_OUT)
+	$(PYTHON) -m saltune.levels $(LEVELS_OUT)/spec/level_cutoffs $(if $(LEVELS_WRITE),--write rtl/duty_gen.sv)
 
 # TESTS
 test: pytest signoff

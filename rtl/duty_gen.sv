@@ -92,9 +92,9 @@ module duty_gen (
       4'd10:   code_level = 7'd36;
       4'd11:   code_level = 7'd41;
       4'd12:   code_level = 7'd46;
-      4'd13:   code_level = 7'd51;
-      4'd14:   code_level = 7'd57;
-      default: code_level = 7'd63;
+      4'd13:   code_level = 7'd52;
+      4'd14:   code_level = 7'd58;
+      default: code_level = 7'd64;
     endcase
   endfunction
   // END LEVEL TABLE

@@ -168,7 +168,7 @@ module duty_gen_tb;
 `endif
 
   // LEVEL TABLE
-  int table_level [16] = '{0, 3, 6, 9, 12, 15, 19, 23, 27, 31, 36, 41, 46, 51, 57, 63};
+  int table_level [16] = '{0, 3, 6, 9, 12, 15, 19, 23, 27, 31, 36, 41, 46, 52, 58, 64};
   // END LEVEL TABLE
 
   logic       clk   = 1'b0;

@@ -278,9 +278,29 @@ def sw2r(corner):
     say("ratio_error_pct", error)
 
 
+LEVEL_HALF_SLOTS = tuple(range(0, 33, 4))
+GENERATOR_CODES = (1, 8, 15)
+
+
+def level_cutoffs(corner):
+    """Ramp-slope cutoff against the level at 27 C and 1.8 V, from a pulse duty
+    at even levels and from the generator at a few codes of its table."""
+    for n in LEVEL_HALF_SLOTS:
+        result = rampslope.evaluate(corner, None, TRIM_TEMP, TRIM_VDD, tag=f"level{2 * n}", half_slots=n)
+        say(f"f_level{2 * n}_khz", result["f3db"] / 1e3)
+        for branch in ("r3", "rq", "r2"):
+            say(f"{branch}_level{2 * n}_per_us", result[branch] / 1e6)
+    table = levels.read_sv_table((spice.ROOT / "rtl/duty_gen.sv").read_text())
+    for code in GENERATOR_CODES:
+        result = rampslope.evaluate(corner, code, TRIM_TEMP, TRIM_VDD, tag=f"gen_code{code}")
+        say(f"gen_code{code}_level", table[code])
+        say(f"gen_code{code}_khz", result["f3db"] / 1e3)
+
+
 BENCHES = {"code_range": code_range, "cutoff": cutoff, "filter_sine": filter_sine,
            "filter_step": filter_step, "hd3": hd3, "startup": startup, "restart": restart,
-           "loop": loop, "sw2r": sw2r, "power": power}
+           "loop": loop, "sw2r": sw2r, "power": power,
+           "level_cutoffs": level_cutoffs}
 
 
 def main(argv=None):

@@ -1,3 +1,8 @@
+import argparse
+import re
+import sys
+from pathlib import Path
+
 import numpy as np
 
 LEVELS = 65                 # duty m = level / 64 of the period on R1
@@ -187,3 +192,132 @@ def write_sv_table(table):
         lines.append(f"      {label:<9}code_level = 7'd{level};")
     lines.append("    endcase")
     return "\n".join(lines) + "\n"
+
+
+def read_sv_table(text):
+    """Code-to-level table from the RTL's case statement."""
+    match = re.search(r"function\s+automatic\s+logic\s*\[6:0\]\s*code_level\b(.*?)endfunction", text, re.DOTALL)
+    if not match:
+        raise ValueError("no code_level function in the RTL")
+    found = {}
+    for label, level in re.findall(r"^\s*(4'd\d+|default)\s*:\s*code_level\s*=\s*7'd(\d+)\s*;", match.group(1),
+                                   re.MULTILINE):
+        code = CODES - 1 if label == "default" else int(label[3:])
+        if code in found:
+            raise ValueError(f"code {code} appears twice in the RTL table")
+        found[code] = int(level)
+    if sorted(found) != list(range(CODES)):
+        raise ValueError(f"the RTL table covers codes {sorted(found)}, not 0..{CODES - 1}")
+    return _levels([found[code] for code in range(CODES)])
+
+
+def replace_sv_table(text, table):
+    """The RTL with its case statement replaced by the table's."""
+    pattern = re.compile(r"^    case \(value\)\n.*?^    endcase\n", re.DOTALL | re.MULTILINE)
+    match = re.search(r"function\s+automatic\s+logic\s*\[6:0\]\s*code_level\b.*?endfunction", text, re.DOTALL)
+    if not match or len(pattern.findall(match.group(0))) != 1:
+        raise ValueError("no single case statement in the RTL's code_level function")
+    body = pattern.sub(lambda _: write_sv_table(table), match.group(0))
+    return text[:match.start()] + body + text[match.end():]
+
+
+def margins_pct(table, f_by_corner, f_code0_max_hz=F_CODE0_MAX, f_code15_min_hz=F_CODE15_MIN):
+    """Margin (%) of code 0 below range_low's limit and of code 15 above
+    range_high's, each at its worst corner, with that corner."""
+    levels = _levels(table)
+    cutoffs = _cutoffs(f_by_corner)
+    low = {corner: (1 - f[levels[0]] / f_code0_max_hz) * 100 for corner, f in cutoffs.items()}
+    high = {corner: (f[levels[-1]] / f_code15_min_hz - 1) * 100 for corner, f in cutoffs.items()}
+    low_corner = min(low, key=low.get)
+    high_corner = min(high, key=high.get)
+    return (low[low_corner], low_corner), (high[high_corner], high_corner)
+
+
+# MEASURED LEVELS FROM A BENCH LOG
+def read_level_cutoffs(text):
+    """Measured levels and cutoffs (Hz) from the lines f_levelL_khz = value."""
+    found = {}
+    for level, value in re.findall(r"^f_level(\d+)_khz = (\S+)\s*$", text, re.MULTILINE):
+        try:
+            found[int(level)] = float(value) * 1e3
+        except ValueError:
+            raise ValueError(f"level {level}: cutoff {value!r} is not a number") from None
+    if not found:
+        raise ValueError("no f_levelL_khz lines")
+    levels = sorted(found)
+    return levels, [found[level] for level in levels]
+
+
+def read_generator_cutoffs(text):
+    """Code, level and cutoff (Hz) of each generator run in a bench log."""
+    levels = dict(re.findall(r"^gen_code(\d+)_level = (\S+)\s*$", text, re.MULTILINE))
+    cutoffs = dict(re.findall(r"^gen_code(\d+)_khz = (\S+)\s*$", text, re.MULTILINE))
+    if set(levels) != set(cutoffs):
+        raise ValueError("generator runs without both a level and a cutoff")
+    return [(int(code), int(float(levels[code])), float(cutoffs[code]) * 1e3)
+            for code in sorted(levels, key=int)]
+
+
+# TABLE SCRIPT
+CORNERS = ("tt", "ss_cold", "ff_hot")
+MARGIN_PCT = 1.5
+MAX_STEP_PCT = 6.6
+
+
+def _corner_logs(folder):
+    folder = Path(folder)
+    logs = {}
+    for corner in CORNERS:
+        log = folder / corner / "command.log"
+        if not log.is_file():
+            raise ValueError(f"no bench log for {corner} at {log}")
+        logs[corner] = log.read_text()
+    return logs
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Code-to-level table from measured level cutoffs.")
+    parser.add_argument("folder", help="the level_cutoffs bench's folder, one subfolder per corner")
+    parser.add_argument("--write", metavar="RTL", help="write the table into this RTL file")
+    args = parser.parse_args(argv)
+    try:
+        logs = _corner_logs(args.folder)
+        measured = {corner: read_level_cutoffs(text) for corner, text in logs.items()}
+        cutoffs = {corner: interpolate_levels(*found) for corner, found in measured.items()}
+        table, worst = derive_table(cutoffs, margin_pct=MARGIN_PCT)
+        check_table(table, cutoffs, max_step_pct=MAX_STEP_PCT,
+                    f_code0_max_hz=F_CODE0_MAX * (1 - MARGIN_PCT / 100),
+                    f_code15_min_hz=F_CODE15_MIN * (1 + MARGIN_PCT / 100))
+        (low, low_corner), (high, high_corner) = margins_pct(table, cutoffs)
+        generator = {corner: read_generator_cutoffs(text) for corner, text in logs.items()}
+    except ValueError as error:
+        print(f"levels: {error}", file=sys.stderr)
+        return 1
+
+    # MEASURED
+    for corner, (levels, f) in measured.items():
+        print(f"{corner}: " + " ".join(f"{level}:{value / 1e3:.2f}" for level, value in zip(levels, f)))
+    for corner, runs in generator.items():
+        for code, level, f in runs:
+            error = (f / cutoffs[corner][level] - 1) * 100
+            print(f"{corner}: generator code {code} (level {level}) {f / 1e3:.2f} kHz, "
+                  f"{error:+.2f}% from the interpolated level")
+
+    # TABLE
+    print("code  " + " ".join(f"{code:>3}" for code in range(CODES)))
+    print("level " + " ".join(f"{level:>3}" for level in table))
+    for corner, f in cutoffs.items():
+        print(f"{corner}: " + " ".join(f"{f[level] / 1e3:.1f}" for level in table) + " kHz")
+        print(f"{corner}: worst step {worst[corner]:.2f}%")
+    print(f"range_low margin {low:.2f}% ({low_corner}), range_high margin {high:.2f}% ({high_corner})")
+    print(f"code 8 at tt: {cutoffs['tt'][table[CODES // 2]] / 1e3:.2f} kHz")
+
+    if args.write:
+        rtl = Path(args.write)
+        rtl.write_text(replace_sv_table(rtl.read_text(), table))
+        print(f"table written to {rtl}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -49,7 +49,8 @@ def window_slope(t, v, t_start, t_stop, period=None):
     else:
         if not period > 0:
             raise ValueError(f"period must be positive, got {period!r}")
-        if t_stop - t_start < 2 * period:
+        # A window of exactly two periods can come out a rounding error short.
+        if t_stop - t_start < 2 * period * (1 - 1e-9):
             raise ValueError(f"window of {t_stop - t_start:g} s is shorter than two periods of {period:g} s")
         grid = np.linspace(t_start, t_stop - period, GRID_POINTS)
         values = (_running_integral(t, v, grid + period) - _running_integral(t, v, grid)) / period

@@ -4,7 +4,12 @@ from . import biquad, fixture, ramp, spice, wrdata
 
 STEP = 0.1                  # differential step, V
 SETTLE = 3                  # periods before the first window
-WINDOW = 4                  # periods per half window; the first is skipped
+WINDOW = 5                  # periods per half window; the first is skipped
+# An odd level alternates n and n+1 half slots, so the slope repeats every
+# two periods. Each fit spans four periods on a running average of two, so
+# that ripple drops out. A fit over three periods read odd levels up to 0.5%
+# low.
+AVERAGE = 2                 # periods per running average
 
 # Half windows, in periods from the start: branch, sign.
 INT1 = [("r3", +1), ("r3", -1), ("rq", +1), ("rq", -1)]
@@ -79,7 +84,7 @@ def rates(data):
         for index, (branch, sign) in enumerate(schedule):
             start, end = _bounds(index)
             slope = ramp.window_slope(time, data[vector], start + fixture.PERIOD, end,
-                                      period=fixture.PERIOD)
+                                      period=AVERAGE * fixture.PERIOD)
             slopes[(branch, sign)] = slope
     return {branch: ramp.g_over_c(slopes[(branch, +1)], slopes[(branch, -1)], STEP)
             for branch in ("r3", "rq", "r2")}

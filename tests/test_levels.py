@@ -1,7 +1,10 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from saltune.levels import check_table, derive_table, interpolate_levels, write_sv_table
+from saltune.levels import (check_table, derive_table, interpolate_levels, main, margins_pct, read_generator_cutoffs,
+                            read_level_cutoffs, read_sv_table, replace_sv_table, write_sv_table)
 
 PLAN_TABLE = [0, 3, 6, 9, 12, 15, 19, 23, 27, 31, 36, 41, 46, 51, 57, 63]
 RC_FACTOR = {"tt": 1.0, "ss_cold": 1.281, "ff_hot": 0.751}
@@ -135,3 +138,92 @@ def test_code_steps_fail_on_a_falling_or_garbled_record():
         code_steps_pct([100])
     with pytest.raises(ValueError):
         code_steps_pct([100, float("nan")])
+
+
+# RTL TABLE
+RTL = Path(__file__).resolve().parents[1] / "rtl" / "duty_gen.sv"
+
+
+def test_rtl_table_round_trip():
+    text = RTL.read_text()
+    table = read_sv_table(text)
+    assert table[0] == 0 and len(table) == 16
+    assert replace_sv_table(text, table) == text
+    moved = replace_sv_table(text, PLAN_TABLE)
+    assert read_sv_table(moved) == PLAN_TABLE
+    assert moved.count("endfunction") == text.count("endfunction")
+
+
+@pytest.mark.parametrize("wrong, right, message", [
+    ("4'd13:", "4'd12:", "twice"),
+    ("      4'd13:   code_level", "      // code_level", "not 0..15"),
+    ("function automatic logic [6:0] code_level", "function automatic logic [6:0] level_of", "no code_level"),
+])
+def test_garbled_rtl_table(wrong, right, message):
+    text = RTL.read_text()
+    assert wrong in text
+    with pytest.raises(ValueError, match=message):
+        read_sv_table(text.replace(wrong, right, 1))
+
+
+# RANGE MARGINS
+def test_margins_pick_the_worst_corner():
+    f = ideal_cutoffs(21.35e3)
+    (low, low_corner), (high, high_corner) = margins_pct(PLAN_TABLE, f)
+    assert low_corner == "ff_hot" and high_corner == "ss_cold"
+    assert low == pytest.approx((1 - f["ff_hot"][0] / 440e3) * 100)
+    assert high == pytest.approx((f["ss_cold"][63] / 560e3 - 1) * 100)
+    for first, second in (("tt", "ss_cold"), ("ss_cold", "tt")):
+        equal = {first: f["tt"], second: f["tt"] * 1.02}
+        (_, low_corner), (_, high_corner) = margins_pct(PLAN_TABLE, equal)
+        assert low_corner == second and high_corner == first
+
+
+# BENCH LOGS
+def bench_log(f, levels=range(0, 65, 8), generator=((8, 27),)):
+    lines = [f"f_level{level}_khz = {f[level] / 1e3:.6g}" for level in levels]
+    lines += [f"r3_level0_per_us = 2.0"]
+    for code, level in generator:
+        lines += [f"gen_code{code}_level = {level}", f"gen_code{code}_khz = {f[level] / 1e3:.6g}"]
+    return "\n".join(lines) + "\ncpu_s = 12\n"
+
+
+def test_read_level_cutoffs():
+    f = ideal_cutoffs(21.35e3)["tt"]
+    levels, cutoffs = read_level_cutoffs(bench_log(f))
+    assert levels == list(range(0, 65, 8))
+    assert cutoffs[1] == pytest.approx(f[8], rel=1e-5)
+    assert read_generator_cutoffs(bench_log(f)) == [(8, 27, pytest.approx(f[27], rel=1e-5))]
+    with pytest.raises(ValueError, match="no f_level"):
+        read_level_cutoffs("cpu_s = 3\n")
+    with pytest.raises(ValueError, match="not a number"):
+        read_level_cutoffs("f_level0_khz = 3.2.1\n")
+    with pytest.raises(ValueError, match="both"):
+        read_generator_cutoffs("gen_code8_level = 27\n")
+
+
+def write_logs(folder, f_by_corner):
+    for corner, f in f_by_corner.items():
+        (folder / corner).mkdir()
+        (folder / corner / "command.log").write_text(bench_log(f))
+
+
+def test_table_script(tmp_path, capsys):
+    f = ideal_cutoffs(21.35e3)
+    write_logs(tmp_path, f)
+    rtl = tmp_path / "duty_gen.sv"
+    rtl.write_text(RTL.read_text())
+    assert main([str(tmp_path), "--write", str(rtl)]) == 0
+    output = capsys.readouterr().out
+    table, _ = derive_table({corner: interpolate_levels(list(range(0, 65, 8)), values[::8])
+                             for corner, values in f.items()}, margin_pct=1.5)
+    assert read_sv_table(rtl.read_text()) == table
+    assert "level " + " ".join(f"{level:>3}" for level in table) in output
+    assert "range_low margin" in output and "tt: generator code 8 (level 27)" in output
+
+
+def test_table_script_needs_every_corner(tmp_path, capsys):
+    f = ideal_cutoffs(21.35e3)
+    write_logs(tmp_path, {"tt": f["tt"], "ff_hot": f["ff_hot"]})
+    assert main([str(tmp_path)]) == 1
+    assert "ss_cold" in capsys.readouterr().err

@@ -92,3 +92,12 @@ def test_bad_window():
         window_slope(t, np.where(t > 0.5e-6, np.nan, v), 0.1e-6, 0.9e-6)
     with pytest.raises(ValueError, match="length"):
         window_slope(t, v[:-1], 0.1e-6, 0.9e-6)
+
+
+def test_window_of_exactly_two_periods():
+    # the ramp bench's second window, whose bounds come out a rounding error short
+    t = np.linspace(0, 2e-6, 2001)
+    v = -t * 1e5
+    start, stop = 9 * 100e-9, (3 + 2 * 5) * 100e-9
+    assert stop - start < 4 * 100e-9
+    assert window_slope(t, v, start, stop, period=2 * 100e-9) == pytest.approx(-1e5)

@@ -1,0 +1,70 @@
+import numpy as np
+import pytest
+
+from saltune import fixture, rampslope
+
+R1 = 14.25e3
+R2 = 32.07e3
+C = 15e-12
+PERIOD = fixture.PERIOD
+HALF_SLOT = PERIOD / 32
+
+
+def record(half_slots_by_period, shift=0.0, offset=0.0):
+    """Both integrators' differential outputs under the bench's step schedule,
+    with one branch whose R1 share follows the given half slots period after
+    period, the periods starting shift seconds late."""
+    stop = rampslope._bounds(len(rampslope.INT1))[0]
+    edges, conductance = [], []
+    for period in range(-1, round(stop / PERIOD) + 1):
+        start = period * PERIOD + shift
+        on = half_slots_by_period[period % len(half_slots_by_period)] * HALF_SLOT
+        edges += [start, start + on]
+        conductance += [1 / R1, 1 / R2]
+    edges = np.array(edges)
+    t = np.union1d(edges[(edges > 0) & (edges < stop)], np.linspace(0, stop, 4001))
+    index = np.searchsorted(edges, t[:-1], side="right") - 1
+    g = np.array(conductance)[index]
+    data = {"time": t}
+    for vector, schedule in (("d1", rampslope.INT1), ("d2", rampslope.INT2)):
+        drive = np.zeros(len(t) - 1)
+        for number, (_, sign) in enumerate(schedule):
+            start, end = rampslope._bounds(number)
+            drive[(t[:-1] >= start) & (t[:-1] < end)] = sign * rampslope.STEP
+        slope = (-g * drive + offset) / C
+        data[vector] = np.concatenate(([0.0], np.cumsum(slope * np.diff(t))))
+    return data
+
+
+def mean_rate(half_slots_by_period):
+    shares = np.array(half_slots_by_period) / 32
+    return float(np.mean(shares / R1 + (1 - shares) / R2)) / C
+
+
+@pytest.mark.parametrize("pattern", [(13, 14), (14, 13), (1, 0), (16,)])
+@pytest.mark.parametrize("shift", [0.0, 20e-9, 65e-9])
+def test_rates_of_alternating_levels(pattern, shift):
+    found = rampslope.rates(record(pattern, shift, offset=2e-3 / R1))
+    for branch in ("r3", "rq", "r2"):
+        assert found[branch] == pytest.approx(mean_rate(pattern), rel=2e-4)
+
+
+def test_three_period_fit_reads_odd_levels_wrong(monkeypatch):
+    monkeypatch.setattr(rampslope, "WINDOW", 4)
+    monkeypatch.setattr(rampslope, "AVERAGE", 1)
+    wrong = rampslope.rates(record((13, 14)))["r2"]
+    assert abs(wrong / mean_rate((13, 14)) - 1) > 3e-3
+
+
+def test_missing_vector():
+    data = record((16,))
+    del data["d2"]
+    with pytest.raises(KeyError):
+        rampslope.rates(data)
+
+
+def test_short_record():
+    data = record((16,))
+    short = data["time"] < rampslope._bounds(len(rampslope.INT1) - 1)[0]
+    with pytest.raises(ValueError, match="outside"):
+        rampslope.rates({name: values[short] for name, values in data.items()})
