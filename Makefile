@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include logic/Makefile.inc
 
-.PHONY: all venv gmid sizing sim plots levels test pytest signoff clean
+.PHONY: all venv gmid sizing sim plots levels crossings test pytest signoff clean
 
 all: logic gmid sizing
 
@@ -48,6 +48,21 @@ LEVELS_OUT := build/records/levels
 levels: venv logic
 	signoff sim benches/records.toml level_cutoffs --corner tt,ss_cold,ff_hot -j 2 --out $(LEVELS_OUT)
 	$(PYTHON) -m saltune.levels $(LEVELS_OUT)/spec/level_cutoffs $(if $(LEVELS_WRITE),--write rtl/duty_gen.sv)
+
+# CROSSINGS
+# Each block's shortest bench and the code range at the crossings of the
+# ranges, outside CI, recorded in doc/crossings.md. A bench that fails or
+# misses a row there is printed and the next one still runs.
+CROSSINGS := ss_cold,ff_hot_lowv,ss_passives_low,ff_passives_high
+CROSSING_BENCHES := sw2r loop startup restart code_range
+CROSSINGS_OUT := build/records/crossings
+crossings: venv logic
+	@mkdir -p $(CROSSINGS_OUT)
+	@for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 2 --out $(CROSSINGS_OUT)/$$bench \
+	    > $(CROSSINGS_OUT)/$$bench.txt 2>&1; \
+	  echo "$$bench: exit $$?"; tail -n 6 $(CROSSINGS_OUT)/$$bench.txt; \
+	done
 
 # TESTS
 test: pytest signoff
