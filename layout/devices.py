@@ -40,8 +40,11 @@ def draw(name, device, **params):
     tcl = CACHE / f"{name}.tcl"
     gds = CACHE / f"{name}.gds"
     if not (gds.exists() and tcl.exists() and tcl.read_text() == script):
+        # Magic loads a NAME.mag left from an older parameter set and draws on
+        # top of it, so every view of the name goes first.
+        for stale in (gds, CACHE / f"{name}.mag"):
+            stale.unlink(missing_ok=True)
         tcl.write_text(script)
-        gds.unlink(missing_ok=True)
         result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), tcl.name],
                                 cwd=CACHE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                                 stdin=subprocess.DEVNULL)
