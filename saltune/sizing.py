@@ -42,6 +42,7 @@ PULL_DOWN_MARGIN = 3.0                   # start-up pull-down against the fixed 
 STUP_HIGH = 0.9                          # stup from the detect follower, V
 GBW_TARGET = 125e6
 SENSE_R = 40e3
+SENSE_SEGMENTS = 6         # equal segments a side, interleaved in the layout
 SENSE_C = 0.2e-12
 VCM_CURRENT = 5e-6
 VCM_CAP = 5e-12
@@ -253,7 +254,8 @@ def size_cmfb(report, table, unit, opamp):
     gm_load = LOAD[2] * CMFB_LOAD_RATIO * tail / 2
     gain = gm_error / 2 / gm_diode
     unity = gain * gm_load / (2 * math.pi * opamp["cc"])
-    report.add("sense resistors", f"{SENSE_R / 1e3:.0f} kOhm, W=1.41 L={resistor_length(SENSE_R, 1.41):.0f}",
+    report.add("sense resistors", f"{SENSE_R / 1e3:.0f} kOhm, {SENSE_SEGMENTS} segments of W=1.41 "
+               f"L={resistor_length(SENSE_R / SENSE_SEGMENTS, 1.41):.2f}",
                "large against the 6 kOhm load, small enough for a fast sense node")
     report.add("shunt caps", f"{SENSE_C * 1e12:.1f} pF, W=L={mim_side(SENSE_C):.0f} um",
                "Rs Cs far above the error-pair gate so the sense is flat")
