@@ -145,3 +145,78 @@ def capacitors():
             "outp": collector["outp"], "outn": collector["outn"], "size": (width, height),
             "guard": (0, height - guard, width, height)}
     return cell, pins
+
+
+# BRANCH RESISTORS
+# 29 bars of 2.85 x 30 um in one guard ring, numbered from -14 to 14. The
+# four chains have their centroids exactly at bar 0: R1P on +-5 and +-13, R1N
+# on +-7 and +-12 (second moments 194 and 193), R2N mirrors R2P. Dummies at
+# both ends and in the centre.
+ROW = ("D 1P 1N 2N 2N 2P 2P 1N 2N 1P 2P 2P 2P 2P D 2N 2N 2N 2N 1P 2P 1N 2N 2N 2P 2P 1N 1P D").split()
+BAR_PITCH = 3.33
+HEAD = 16.0  # head centre above and below the row's centre
+TRACKS = {"1P": 0, "1N": 1, "2P": 2, "2N": 3}  # track order from the row outwards, on both sides
+TRACK_Y0, TRACK_PITCH, TRACK_W = 19.0, 1.2, 0.6
+RING_X = 48.61  # guard ring's side, centre line
+
+
+def track_y(chain, side):
+    return side * (TRACK_Y0 + TRACK_PITCH * TRACKS[chain])
+
+
+def resistors(right):
+    """The branch's resistor row, centred on the origin, with its wiring.
+
+    Every chain starts at ap or an (R1 on its top head, R2 on its bottom head)
+    and runs through its bars from left to right, alternating sides, so it ends
+    on a top head. The ends run on their top tracks to x = right.
+    """
+    row, _ = devices.draw("sw2r_resistors", "sky130_fd_pr__res_high_po_2p85", l=30, nx=len(ROW))
+    cell = gdstk.Cell("int2_resistors")
+    place(cell, row, 0, 0)
+    x_of = {index: (index - len(ROW) // 2) * BAR_PITCH for index in range(len(ROW))}
+    inputs = {"P": -51.0, "N": -53.0}  # ap and an, met3 verticals left of the row
+
+    for index, chain in enumerate(ROW):
+        x = x_of[index]
+        if chain == "D":
+            # dummy shorted to the guard ring (vss) at both heads
+            for side in (1, -1):
+                rect(cell, LI, x - 0.3, side * 16.9, x + 0.3, side * 17.65)
+
+    for chain in TRACKS:
+        bars = [x_of[index] for index, name in enumerate(ROW) if name == chain]
+        start = 1 if chain[0] == "1" else -1
+        # one segment per link: link k lies on the start side for even k
+        segments = {1: [], -1: []}
+        segments[start].append((inputs[chain[1]], bars[0]))
+        for k in range(len(bars) - 1):
+            side = -start if k % 2 == 0 else start
+            segments[side].append((bars[k], bars[k + 1]))
+        segments[1].append((bars[-1], right))
+        for side, spans in segments.items():
+            y = track_y(chain, side)
+            for x0, x1 in spans:
+                rect(cell, MET2, x0 - 0.3, y - TRACK_W / 2, x1 + 0.3, y + TRACK_W / 2)
+        for x in bars:
+            for side in (1, -1):
+                y = track_y(chain, side)
+                rect(cell, MET1, x - 0.25, side * HEAD, x + 0.25, y)
+                via(cell, x - 0.25, y - 0.3, x + 0.25, y + 0.3, MET1, MET2)
+
+    # ap and an: from the R1 start on top to the R2 start below
+    for polarity, x in inputs.items():
+        top, bottom = track_y("1" + polarity, 1), track_y("2" + polarity, -1)
+        rect(cell, MET3, x - 0.4, bottom - 0.4, x + 0.4, top + 0.4)
+        for y in (top, bottom):
+            via(cell, x - 0.4, y - 0.3, x + 0.4, y + 0.3, MET2, MET3)
+
+    # guard ring to met1 on both sides
+    for x in (-RING_X, RING_X):
+        via(cell, x - 0.165, -16.0, x + 0.165, 16.0, LI, MET1)
+
+    pins = {"ap": (inputs["P"], track_y("2P", -1)), "an": (inputs["N"], track_y("2N", -1)),
+            "vss": [(-RING_X, -16.0, 16.0), (RING_X, -16.0, 16.0)]}
+    for chain in TRACKS:
+        pins["e" + chain[0] + chain[1].lower()] = (right, track_y(chain, 1))
+    return cell, pins
