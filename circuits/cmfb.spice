@@ -1,14 +1,26 @@
 .subckt cmfb outp outn vcm cmc vbn vdd vss stup
 
 * OUTPUT SENSE
-XRS1 outp ocm vss sky130_fd_pr__res_high_po W=1.41 L=172 $ 40 kOhm, light against the 6 kOhm load
-XRS2 outn ocm vss sky130_fd_pr__res_high_po W=1.41 L=172 $ as XRS1
+* Each side is six equal straight segments, interleaved with the other side's
+* in the layout. Every segment carries its own head resistance.
+XRS1A outp s1a vss sky130_fd_pr__res_high_po W=1.41 L=27.72 $ 6.67 kOhm, six in series for 40 kOhm, light against the 6 kOhm load
+XRS1B s1a s1b vss sky130_fd_pr__res_high_po W=1.41 L=27.72
+XRS1C s1b s1c vss sky130_fd_pr__res_high_po W=1.41 L=27.72
+XRS1D s1c s1d vss sky130_fd_pr__res_high_po W=1.41 L=27.72
+XRS1E s1d s1e vss sky130_fd_pr__res_high_po W=1.41 L=27.72
+XRS1F s1e ocm vss sky130_fd_pr__res_high_po W=1.41 L=27.72
+XRS2A outn s2a vss sky130_fd_pr__res_high_po W=1.41 L=27.72 $ as XRS1A
+XRS2B s2a s2b vss sky130_fd_pr__res_high_po W=1.41 L=27.72
+XRS2C s2b s2c vss sky130_fd_pr__res_high_po W=1.41 L=27.72
+XRS2D s2c s2d vss sky130_fd_pr__res_high_po W=1.41 L=27.72
+XRS2E s2d s2e vss sky130_fd_pr__res_high_po W=1.41 L=27.72
+XRS2F s2e ocm vss sky130_fd_pr__res_high_po W=1.41 L=27.72
 XCS1 outp ocm sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 0.2 pF, keeps the sense flat past the loop's unity gain
 XCS2 outn ocm sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ as XCS1
 
 * ERROR AMPLIFIER
-XE1 cmc ocm src vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ gm/ID 18 at 20 uA, gain against the diode
-XE2 cmr vcm src vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as XE1
+XE1 cmc ocm src vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.5 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ gm/ID 18 at 20 uA, gain against the diode; two fingers to interdigitate with XE2
+XE2 cmr vcm src vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.5 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as XE1
 XET src vbn vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 4 bias units, 40 uA
 XD1 cmc cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ two load fingers, the op-amp copies it 1.12x
 XD2 cmr cmr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as XD1

@@ -1,8 +1,8 @@
 .subckt ota inp inn outp outn cmc vbn vdd vss stup
 
 * INPUT PAIR AND TAIL
-XM1 o1p inp tail vss sky130_fd_pr__nfet_01v8_lvt W=50 L=1 nf=5 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ gm/ID 15 at 80 uA, gm1 1.2 mS; L=1 for flicker
-XM2 o1n inn tail vss sky130_fd_pr__nfet_01v8_lvt W=50 L=1 nf=5 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ as XM1
+XM1 o1p inp tail vss sky130_fd_pr__nfet_01v8_lvt W=50 L=1 nf=4 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ gm/ID 15 at 80 uA, gm1 1.2 mS; L=1 for flicker; four fingers for a common centroid with XM2
+XM2 o1n inn tail vss sky130_fd_pr__nfet_01v8_lvt W=50 L=1 nf=4 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ as XM1
 XM0 tail vbn vss vss sky130_fd_pr__nfet_01v8 W=160 L=0.5 nf=16 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 16 bias units, 160 uA, VDSAT 73 mV for 0.16 V of headroom
 
 * FIRST-STAGE LOADS
