@@ -52,5 +52,14 @@ signoff: venv logic
 	  signoff run $$config || exit 1; \
 	done
 
+# LAYOUT
+# int2's GDS from its gdstk script, and the plot of it in doc
+.PHONY: layout layout-plot
+layout: venv
+	$(PYTHON) layout/int2.py build/gds/int2.gds
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py build/gds/int2.gds doc/int2_layout.png
+
 clean:
 	rm -rf build

@@ -12,7 +12,7 @@ TEXT = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 CUTS = {LI: ((67, 44), 0.17, 0.19, 0.08), MET1: ((68, 44), 0.15, 0.17, 0.085),
         MET2: ((69, 44), 0.2, 0.2, 0.085), MET3: ((70, 44), 0.2, 0.2, 0.09),
         MET4: ((71, 44), 0.8, 0.8, 0.31)}
-DNWELL, NWELL, TAP, NSDM, LICON = (64, 18), (64, 20), (65, 44), (93, 44), (66, 44)
+DNWELL, NWELL, TAP, NSDM, PSDM, LICON = (64, 18), (64, 20), (65, 44), (93, 44), (94, 20), (66, 44)
 
 
 # DRAWING HELPERS
@@ -111,7 +111,7 @@ def capacitors():
         via(cell, x, collector[net] - 1.0, x + 2.0, collector[net] + 1.0, MET2, MET3)
     width = 2 * guard + CORE_W
     for net, y in collector.items():
-        rect(cell, MET2, ox + BUS, y - 1.0, width + 10.0, y + 1.0)
+        rect(cell, MET2, ox + BUS, y - 1.0, width + 2.0, y + 1.0)
 
     # row buses (met4, top plates): even ones sm, odd ones sp, joined by two
     # spines on the right; sp crosses the sm spine on met5
@@ -169,7 +169,7 @@ def resistors(right):
 
     Every chain starts at ap or an (R1 on its top head, R2 on its bottom head)
     and runs through its bars from left to right, alternating sides, so it ends
-    on a top head. The ends run on their top tracks to x = right.
+    on a top head. The ends run on their top tracks to x = right[chain].
     """
     row, _ = devices.draw("sw2r_resistors", "sky130_fd_pr__res_high_po_2p85", l=30, nx=len(ROW))
     cell = gdstk.Cell("int2_resistors")
@@ -193,7 +193,7 @@ def resistors(right):
         for k in range(len(bars) - 1):
             side = -start if k % 2 == 0 else start
             segments[side].append((bars[k], bars[k + 1]))
-        segments[1].append((bars[-1], right))
+        segments[1].append((bars[-1], right[chain]))
         for side, spans in segments.items():
             y = track_y(chain, side)
             for x0, x1 in spans:
@@ -218,5 +218,169 @@ def resistors(right):
     pins = {"ap": (inputs["P"], track_y("2P", -1)), "an": (inputs["N"], track_y("2N", -1)),
             "vss": [(-RING_X, -16.0, 16.0), (RING_X, -16.0, 16.0)]}
     for chain in TRACKS:
-        pins["e" + chain[0] + chain[1].lower()] = (right, track_y(chain, 1))
+        pins["e" + chain[0] + chain[1].lower()] = (right[chain], track_y(chain, 1))
+    return cell, pins
+
+
+# BRANCH GATES
+# One column a transmission gate: the NMOS at y = 0 in the deep n-well, the
+# PMOS above it in the vcm n-well. Terminal a (resistor end) joins in the
+# middle band, terminal b (summing node) on a met4 riser at the right, and
+# the two gate drops on met4 at the left come down from the phase bundle.
+PMOS_Y = 19.0
+N_B, N_VCM, N_A = (-7.4, -6.8), (-6.6, -6.0), (6.8, 7.4)  # met2, met1, met2
+P_A, P_VCM, P_B = (12.0, 12.6), (12.4, 13.0), (25.6, 26.2)  # met2, met1, met2
+RISER, N_DROP, P_DROP = (2.5, 3.3), (-3.3, -2.5), (-4.8, -4.0)  # met4, x from the column's centre
+COLUMN = (-5.5, 4.0)  # x extent, so columns abut at a 9.5 um pitch
+E_LINES = {"e1p": 8.6, "e1n": 9.8, "e2p": 11.0, "e2n": 12.2}  # met3
+PHASES = {"p1": 28.1, "p1b": 29.3, "p2": 30.5, "p2b": 31.7}  # met3
+SHIELDS = (26.9, 32.9)  # vss, met3
+
+
+def boxes(cell, layer):
+    found = []
+    for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1]):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        found.append((x0, y0, x1, y1))
+    return found
+
+
+def device(cell, mos, y, a_bar, b_bar, vcm_line):
+    """Places one generator MOS at (0, y) and draws its combs, gate and body ties."""
+    place(cell, mos, 0, y)
+    met1 = boxes(mos, MET1)
+    strips = sorted((b for b in met1 if b[3] - b[1] > 1.0), key=lambda b: b[0])
+    pads = [b for b in met1 if b[3] - b[1] <= 1.0]
+    reach = strips[-1][2] + 0.015
+
+    # source and drain combs: a on the even strips, b on the odd ones
+    for index, (x0, y0, x1, y1) in enumerate(strips):
+        x = (x0 + x1) / 2
+        via(cell, x - 0.13, y + y0 + 0.2, x + 0.13, y + y1 - 0.2, MET1, MET2)
+        bar = a_bar if index % 2 == 0 else b_bar
+        end = y + y0 + 0.2 if bar[0] > y else y + y1 - 0.2
+        rect(cell, MET2, x - 0.13, end, x + 0.13, bar[0] if bar[0] > y else bar[1])
+    rect(cell, MET2, -reach, a_bar[0], reach, a_bar[1])
+    rect(cell, MET2, -reach, b_bar[0], RISER[1], b_bar[1])
+
+    # gate: top and bottom pads joined round the left side, then a tab
+    side = strips[0][0] - 0.015 - 0.16
+    for top in (True, False):
+        row = [b for b in pads if (b[1] > 0) == top]
+        rect(cell, MET1, side - 0.25, y + row[0][1], max(b[2] for b in row), y + row[0][3])
+    low = min(b[1] for b in pads)
+    high = max(b[3] for b in pads)
+    rect(cell, MET1, side - 0.25, y + low, side, y + high)
+    drop = N_DROP if vcm_line == N_VCM else P_DROP
+    rect(cell, MET1, drop[0], y - 0.3, side, y + 0.3)
+    via(cell, drop[0], y - 0.45, drop[1], y + 0.45, MET1, MET4)
+
+    # body: the guard ring's lower side to the vcm line
+    ring = min((b for b in boxes(mos, LI) if b[2] - b[0] > 1.0), key=lambda b: b[1])
+    half = (ring[2] - ring[0]) / 2 - 0.4
+    via(cell, -half, y + ring[1] - 0.08, half, y + ring[3] + 0.08, LI, MET1)
+    rect(cell, MET1, -0.3, vcm_line[1], 0.3, y + ring[1])
+    return y, drop
+
+
+def column(name, nmos, pmos, nmos_phase, pmos_phase, b_line=None):
+    """One transmission gate; b_line names the e-line that a parking gate's b joins."""
+    cell = gdstk.Cell(name)
+    device(cell, nmos, 0, N_A, N_B, N_VCM)
+    device(cell, pmos, PMOS_Y, P_A, P_B, P_VCM)
+    for low, high in (N_VCM, P_VCM):
+        rect(cell, MET1, COLUMN[0], low, COLUMN[1], high)
+
+    # a: NMOS a-bar to PMOS a-bar through the e-lines
+    rect(cell, MET2, -0.3, N_A[0], 0.3, P_A[1])
+
+    # b: riser from the NMOS b-bar to the PMOS b-bar
+    for low, high in (N_B, P_B):
+        via(cell, RISER[0], low, RISER[1], high, MET2, MET4)
+    bottom = N_B[0] if b_line else -11.0
+    rect(cell, MET4, RISER[0], bottom, RISER[1], P_B[1])
+    if b_line:
+        y = E_LINES[b_line]
+        via(cell, RISER[0], y - 0.3, RISER[1], y + 0.3, MET3, MET4)
+
+    # gate drops to the bundle
+    for (x0, x1), y0, phase in ((N_DROP, 0, nmos_phase), (P_DROP, PMOS_Y, pmos_phase)):
+        y = PHASES[phase]
+        rect(cell, MET4, x0, y0 - 0.45, x1, y + 0.3)
+        via(cell, x0, y - 0.3, x1, y + 0.3, MET3, MET4)
+    return cell
+
+
+def gates():
+    """The six gates of the branch, p side on the left, mirrored n side on the right."""
+    main_n, _ = devices.draw("tgate_nmos", "sky130_fd_pr__nfet_01v8_lvt", w=9.425, l=0.15, nf=4)
+    main_p, _ = devices.draw("tgate_pmos", "sky130_fd_pr__pfet_01v8_lvt", w=9.45, l=0.35, nf=2)
+    park_n, _ = devices.draw("park_nmos", "sky130_fd_pr__nfet_01v8_lvt", w=1.3, l=0.15, nf=1)
+    park_p, _ = devices.draw("park_pmos", "sky130_fd_pr__pfet_01v8_lvt", w=1.3, l=0.35, nf=1)
+    g1 = column("int2_gate1", main_n, main_p, "p1", "p1b")
+    g2 = column("int2_gate2", main_n, main_p, "p2", "p2b")
+    k1 = column("int2_park1", park_n, park_p, "p2", "p2b", b_line="e1n")
+    k2 = column("int2_park2", park_n, park_p, "p1", "p1b", b_line="e2n")
+
+    # columns from the left: XG2P XG1P XK1 | XK2 XG1N XG2N; a (e-line) of each
+    cell = gdstk.Cell("int2_gates")
+    pitch = COLUMN[1] - COLUMN[0]
+    order = [(g2, "e2p", False), (g1, "e1p", False), (k1, "e1p", False),
+             (k2, "e2p", True), (g1, "e1n", True), (g2, "e2n", True)]
+    centres = []
+    for index, (child, line, mirrored) in enumerate(order):
+        x = index * pitch + (COLUMN[1] if mirrored else -COLUMN[0])
+        place(cell, child, x, 0, rotation=3.141592653589793 if mirrored else 0, x_reflection=mirrored)
+        centres.append(x)
+        y = E_LINES[line]
+        via(cell, x - 0.4, y - 0.3, x + 0.4, y + 0.3, MET2, MET3)
+    width = len(order) * pitch
+    axis = width / 2
+
+    # e-lines from the left edge to their last tap
+    last = {"e1p": centres[2], "e1n": centres[4], "e2p": centres[3], "e2n": centres[5]}
+    last["e1n"] = max(last["e1n"], centres[2] + RISER[1])
+    for line, y in E_LINES.items():
+        rect(cell, MET3, -3.0, y - 0.3, last[line] + 0.4, y + 0.3)
+
+    # phase bundle between vss shields, all across the block
+    for y in list(PHASES.values()) + list(SHIELDS):
+        rect(cell, MET3, -3.0, y - 0.3, width + 5.0, y + 0.3)
+
+    # summing nodes: the two p-side risers (sm), the two n-side ones (sp)
+    for name, pair in (("sm", centres[:2]), ("sp", centres[4:])):
+        xs = [x + (-RISER[1] if x > axis else RISER[0]) for x in pair]
+        rect(cell, MET4, min(xs), -11.0, max(xs) + RISER[1] - RISER[0], -9.0)
+
+    # deep n-well with its n-well ring and n-tap ring (vdd)
+    dn = (1.0, -8.0, width - 1.0, 8.0)
+    rect(cell, DNWELL, *dn)
+    x0, y0, x1, y1 = dn
+    for inner in ((x0 - 0.4, y0 - 0.4, x0 + 1.03, y1 + 0.4), (x1 - 1.03, y0 - 0.4, x1 + 0.4, y1 + 0.4),
+                  (x0 - 0.4, y0 - 0.4, x1 + 0.4, y0 + 1.03), (x0 - 0.4, y1 - 1.03, x1 + 0.4, y1 + 0.4)):
+        rect(cell, NWELL, *inner)
+    e0, f0, e1, f1 = x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03  # tap ring's centre line
+    for bx0, by0, bx1, by1 in ((e0, f0, e1, f0), (e0, f1, e1, f1), (e0, f0, e0, f1), (e1, f0, e1, f1)):
+        rect(cell, TAP, bx0 - 0.185, by0 - 0.185, bx1 + 0.185, by1 + 0.185)
+        rect(cell, NSDM, bx0 - 0.31, by0 - 0.31, bx1 + 0.31, by1 + 0.31)
+        rect(cell, LI, bx0 - 0.085, by0 - 0.085, bx1 + 0.085, by1 + 0.085)
+        horizontal = by0 == by1
+        cuts(cell, LICON, 0.17, 0.17, bx0 - 0.085 + (0.3 if horizontal else 0), by0 - 0.085 + (0 if horizontal else 0.3),
+             bx1 + 0.085 - (0.3 if horizontal else 0), by1 + 0.085 - (0 if horizontal else 0.3))
+    via(cell, e0 + 2.0, f0 - 0.165, e1 - 2.0, f0 + 0.165, LI, MET1)
+
+    # PMOS n-well, tapped to vcm by the gates' own rings
+    rect(cell, NWELL, 3.0, 12.9, width - 3.0, 25.1)
+
+    # vcm lines joined at both ends
+    for x in (-1.5, width + 0.9):
+        rect(cell, MET1, x, N_VCM[0], x + 0.6, P_VCM[1])
+    for low, high in (N_VCM, P_VCM):
+        rect(cell, MET1, -1.5, low, width + 1.5, high)
+
+    pins = {"width": width, "e": {line: (-3.0, y) for line, y in E_LINES.items()},
+            "phase": {name: (width + 5.0, y) for name, y in PHASES.items()}, "shields": SHIELDS,
+            "sm": (centres[0] + RISER[0], centres[1] + RISER[1], -11.0),
+            "sp": (centres[5] - RISER[1], centres[4] - RISER[0], -11.0),
+            "vdd": (e0 + 2.0, f0 - 0.165, e1 - 2.0, f0 + 0.165), "vcm": (-1.5, N_VCM[0], -0.9, P_VCM[1])}
     return cell, pins

@@ -1,0 +1,221 @@
+"""Top cell of int2: python layout/int2.py OUT.gds"""
+
+import sys
+from pathlib import Path
+
+import gdstk
+
+import passives
+from passives import LI, LICON, MET1, MET2, MET3, MET4, PSDM, TAP, cuts, label, place, rect, via
+
+try:
+    import amplifier
+except ImportError:
+    amplifier = None
+
+# FLOORPLAN
+# Capacitors lower left, amplifier lower right, resistor row and gates above;
+# the summing nodes run in the channel between capacitors and amplifier.
+WIDTH, HEIGHT = 312.0, 218.0
+CAPS = (4.0, 14.0)  # guard's lower-left corner
+AMP = (178.0, 16.0)  # lower-left corner of the amplifier's 130 x 130 um place
+AMP_SIZE = 130.0
+ROW = (58.0, 189.5)  # centre of the resistor row
+GATES = (135.5, 180.0)
+RAIL = 3.0  # vss rail width, bottom and top, met1 and met2
+VDD_RAIL = (148.0, 151.0)
+VCM_X, VBN_X = 171.0, 174.0  # channel verticals, met3, 0.8 um wide
+VCM_TURN = 166.0  # vcm leaves the channel for the gates here
+E_X = {"1P": 112.0, "1N": 115.0, "2P": 118.0, "2N": 121.0}  # resistor ends down to the gates, met3
+AMP_PINS = {"sp", "sm", "aop", "aon", "outp", "outn", "vcm", "vbn", "vdd", "vss"}
+PHASE_X = {"p1": 57.8, "p1b": 59.0, "p2": 60.2, "p2b": 61.4}  # bundle risers to the top edge, gates' x
+
+
+def substrate_tie(cell, x0, y0, x1, y1):
+    rect(cell, TAP, x0, y0, x1, y1)
+    rect(cell, PSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    cuts(cell, LICON, 0.17, 0.17, x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12)
+    via(cell, x0, y0, x1, y1, LI, MET1)
+
+
+def amplifier_pins():
+    """The amplifier cell and one pin box a net, in top-cell coordinates."""
+    if amplifier is None:
+        print("int2: layout/amplifier.py is missing, its place is left empty", file=sys.stderr)
+        return None, {}
+    cell, pins = amplifier.draw()
+    missing = sorted(AMP_PINS - set(pins))
+    if missing:
+        print(f"int2: int2_amplifier has no pin {', '.join(missing)}, its place is left empty", file=sys.stderr)
+        return None, {}
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    if x1 - x0 > AMP_SIZE or y1 - y0 > AMP_SIZE:
+        raise SystemExit(f"int2_amplifier is {x1 - x0:.1f} x {y1 - y0:.1f} um, over its {AMP_SIZE:.0f} um place")
+    boxes = {}
+    for net, shapes in pins.items():
+        layer, datatype, bx0, by0, bx1, by1 = shapes[0]
+        boxes[net] = ((layer, datatype), AMP[0] + bx0, AMP[1] + by0, AMP[0] + bx1, AMP[1] + by1)
+    return cell, boxes
+
+
+def build():
+    top = gdstk.Cell("int2")
+    caps, cp = passives.capacitors()
+    row, rp = passives.resistors({chain: x + 0.4 - ROW[0] for chain, x in E_X.items()})
+    gates, gp = passives.gates()
+    amp, ap = amplifier_pins()
+    place(top, caps, *CAPS)
+    place(top, row, *ROW)
+    place(top, gates, *GATES)
+    if amp is not None:
+        place(top, amp, *AMP)
+
+    # VSS RING AND SUBSTRATE TIES
+    for y0 in (0.0, HEIGHT - RAIL):
+        rect(top, MET1, 0, y0, WIDTH, y0 + RAIL)
+        via(top, 4.0, y0 + 0.3, WIDTH - 4.0, y0 + RAIL - 0.3, MET1, MET2)
+        substrate_tie(top, 4.0, y0 + 1.0, WIDTH - 4.0, y0 + 2.0)
+    for x0 in (0.0, WIDTH - RAIL):
+        rect(top, MET1, x0, 0, x0 + RAIL, HEIGHT)
+    label(top, "vss", MET1, 1.5, 1.5)
+
+    # capacitor guard to the bottom rail
+    gx = CAPS[0]
+    rect(top, MET3, gx, 0.5, gx + 2.0, CAPS[1] + 2.0)
+    via(top, gx, 0.5, gx + 2.0, 2.5, MET2, MET3)
+
+    # resistor ring: left strap to the left rail, right strap to the top rail
+    rx, ry = ROW
+    left, right = rp["vss"]
+    rect(top, MET1, 0, ry - 0.5, rx + left[0] + 0.165, ry + 0.5)
+    rect(top, MET1, rx + right[0] - 0.3, ry + right[2] - 0.5, rx + right[0] + 0.3, HEIGHT - 1.0)
+
+    # BRANCH INPUTS
+    for name, offset in (("ap", 1.5), ("an", -1.5)):
+        x, _ = rp[name]
+        rect(top, MET2, 0, ry + offset - 0.3, rx + x + 0.4, ry + offset + 0.3)
+        via(top, rx + x - 0.4, ry + offset - 0.3, rx + x + 0.4, ry + offset + 0.3, MET2, MET3)
+        label(top, name, MET2, 0.5, ry + offset)
+
+    # RESISTOR ENDS TO THE GATES
+    # A staircase: the lowest track turns down first, so no end crosses another.
+    gxo, gyo = GATES
+    for chain, x in E_X.items():
+        name = "e" + chain[0] + chain[1].lower()
+        _, track = rp[name]
+        _, line = gp["e"][name]
+        via(top, x - 0.4, ry + track - 0.3, x + 0.4, ry + track + 0.3, MET2, MET3)
+        rect(top, MET3, x - 0.4, gyo + line - 0.3, x + 0.4, ry + track + 0.3)
+        rect(top, MET3, x - 0.4, gyo + line - 0.3, gxo + gp["e"][name][0], gyo + line + 0.3)
+
+    # PHASE BUNDLE
+    # Enters from the top edge; the shields go to the top rail on the left.
+    for name, x in PHASE_X.items():
+        _, y = gp["phase"][name]
+        x0 = gxo + x - 0.4
+        via(top, x0, gyo + y - 0.3, x0 + 0.8, gyo + y + 0.3, MET3, MET4)
+        rect(top, MET4, x0, gyo + y - 0.3, x0 + 0.8, HEIGHT)
+        label(top, name, MET4, x0 + 0.4, HEIGHT - 0.5)
+    shield_x = gxo - 2.8
+    for y in gp["shields"]:
+        via(top, shield_x, gyo + y - 0.3, shield_x + 0.8, gyo + y + 0.3, MET3, MET4)
+    rect(top, MET4, shield_x, gyo + gp["shields"][0] - 0.3, shield_x + 0.8, HEIGHT - 0.3)
+    via(top, shield_x, HEIGHT - RAIL + 0.3, shield_x + 0.8, HEIGHT - 0.3, MET2, MET4)
+
+    # SUMMING NODES
+    # Both leave the gates on met4 and drop onto the capacitor spines.
+    cx, cy = CAPS
+    caps_top = cy + cp["size"][1] - 2.0
+    for name in ("sm", "sp"):
+        x0, x1, y = gp[name]
+        spine0, _, spine1 = cp[name]
+        xs = [gxo + x0, gxo + x1, cx + spine0, cx + spine1]
+        rect(top, MET4, min(xs), gyo + y, max(xs), gyo + y + 2.0)
+        rect(top, MET4, cx + spine0, caps_top, cx + spine1, gyo + y + 2.0)
+
+    # SUPPLIES OF THE GATES
+    # vdd: the deep n-well's tap ring to the vdd rail above the amplifier
+    x0, y0, x1, y1 = gp["vdd"]
+    vdd_x = gxo + x1 - 4.0
+    rect(top, MET2, vdd_x, VDD_RAIL[0], vdd_x + 1.0, gyo + y1)
+    via(top, vdd_x, gyo + y0, vdd_x + 1.0, gyo + y1, MET1, MET2)
+    rect(top, MET2, VCM_X + 2.0 if amp is None else AMP[0] - 2.0, VDD_RAIL[0], WIDTH, VDD_RAIL[1])
+    label(top, "vdd", MET2, WIDTH - 0.5, sum(VDD_RAIL) / 2)
+
+    # vcm: bottom edge, up the channel, over to the gates' right-hand join
+    vx0, vy0, vx1, vy1 = gp["vcm"]
+    join = gxo + gp["width"] + 0.9
+    rect(top, MET3, VCM_X, 0, VCM_X + 0.8, VCM_TURN + 0.4)
+    rect(top, MET3, VCM_X, VCM_TURN - 0.4, join + 0.6, VCM_TURN + 0.4)
+    rect(top, MET3, join, VCM_TURN - 0.4, join + 0.6, gyo + vy0 + 1.2)
+    via(top, join, gyo + vy0, join + 0.6, gyo + vy0 + 1.2, MET1, MET3)
+    label(top, "vcm", MET3, VCM_X + 0.4, 0.5)
+
+    # OUTPUTS
+    # Collectors of the bottom plates run right on met2; each output drops to
+    # the bottom edge on met3 and, with the amplifier in, rises to its pin.
+    drops = {"outp": 166.0, "outn": 168.5}
+    if amp is not None:
+        drops = {net: (ap[net][1] + ap[net][3]) / 2 - 0.4 for net in ("outp", "outn")}
+    for net, x in drops.items():
+        y = cy + cp[net]
+        rect(top, MET2, cx + 10.0, y - 1.0, x + 0.8, y + 1.0)
+        via(top, x, y - 1.0, x + 0.8, y + 1.0, MET2, MET3)
+        high = ap[net][2] + 0.8 if amp is not None else y + 1.0
+        rect(top, MET3, x, 0, x + 0.8, high)
+        if amp is not None:
+            via(top, x, ap[net][2], x + 0.8, ap[net][2] + 0.8, MET2, MET3)
+        label(top, net, MET3, x + 0.4, 0.5)
+
+    if amp is not None:
+        wire_amplifier(top, ap, cp)
+    return top
+
+
+def wire_amplifier(top, ap, cp):
+    """Joins the amplifier's pins to the rails, the channel and the bottom edge."""
+    # op-amp outputs straight down to the bottom edge
+    for net in ("aop", "aon"):
+        _, x0, y0, x1, y1 = ap[net]
+        x = (x0 + x1) / 2 - 0.4
+        rect(top, MET3, x, 0, x + 0.8, y0 + 0.8)
+        via(top, x, y0, x + 0.8, y0 + 0.8, MET2, MET3)
+        label(top, net, MET3, x + 0.4, 0.5)
+
+    # supplies: vss stripe down to the bottom rail, vdd stripe up to the vdd rail
+    _, x0, y0, x1, y1 = ap["vss"]
+    for x in (x0, x1 - 2.0):
+        rect(top, MET1, x, RAIL, x + 2.0, y1)
+    _, x0, y0, x1, y1 = ap["vdd"]
+    rect(top, MET1, x0, y0, x1, VDD_RAIL[1])
+    via(top, x0 + 1.0, VDD_RAIL[0] + 0.3, x1 - 1.0, VDD_RAIL[1] - 0.3, MET1, MET2)
+
+    # bias and vcm from the channel
+    for net, x in (("vbn", VBN_X), ("vcm", VCM_X)):
+        _, x0, y0, x1, y1 = ap[net]
+        y = (y0 + y1) / 2
+        rect(top, MET2, x, y - 0.4, x1, y + 0.4)
+        via(top, x, y - 0.4, x + 0.8, y + 0.4, MET2, MET3)
+    rect(top, MET3, VBN_X, 0, VBN_X + 0.8, (ap["vbn"][2] + ap["vbn"][4]) / 2 + 0.4)
+    label(top, "vbn", MET3, VBN_X + 0.4, 0.5)
+
+    # summing nodes: amplifier inputs onto the spines
+    cx, _ = CAPS
+    for net in ("sm", "sp"):
+        _, x0, y0, x1, y1 = ap[net]
+        y = (y0 + y1) / 2
+        spine0, _, spine1 = cp[net]
+        rect(top, MET2, cx + spine0, y - 0.4, x1, y + 0.4)
+        via(top, cx + spine0, y - 0.4, cx + spine1, y + 0.4, MET2, MET4)
+
+
+def main(out):
+    top = build()
+    library = gdstk.Library()
+    library.add(top, *top.dependencies(True))
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(out)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])
