@@ -1,4 +1,4 @@
-"""Top cell of int2: python layout/int2.py OUT.gds"""
+"""Top cell of int2: python layout/int2.py OUT.gds [--without-amplifier]"""
 
 import sys
 from pathlib import Path
@@ -23,7 +23,6 @@ AMP_SIZE = 130.0
 ROW = (58.0, 189.5)  # centre of the resistor row
 GATES = (135.5, 180.0)
 RAIL = 3.0  # vss rail width, bottom and top, met1 and met2
-VDD_RAIL = (148.0, 151.0)
 VCM_X, VBN_X = 171.0, 174.0  # channel verticals, met3, 0.8 um wide
 VCM_TURN = 166.0  # vcm leaves the channel for the gates here
 E_X = {"1P": 112.0, "1N": 115.0, "2P": 118.0, "2N": 121.0}  # resistor ends down to the gates, met3
@@ -38,8 +37,10 @@ def substrate_tie(cell, x0, y0, x1, y1):
     via(cell, x0, y0, x1, y1, LI, MET1)
 
 
-def amplifier_pins():
+def amplifier_pins(wanted):
     """The amplifier cell and one pin box a net, in top-cell coordinates."""
+    if not wanted:
+        return None, {}
     if amplifier is None:
         print("int2: layout/amplifier.py is missing, its place is left empty", file=sys.stderr)
         return None, {}
@@ -58,12 +59,12 @@ def amplifier_pins():
     return cell, boxes
 
 
-def build():
+def build(with_amplifier=True):
     top = gdstk.Cell("int2")
     caps, cp = passives.capacitors()
     row, rp = passives.resistors({chain: x + 0.4 - ROW[0] for chain, x in E_X.items()})
     gates, gp = passives.gates()
-    amp, ap = amplifier_pins()
+    amp, ap = amplifier_pins(with_amplifier)
     place(top, caps, *CAPS)
     place(top, row, *ROW)
     place(top, gates, *GATES)
@@ -134,13 +135,18 @@ def build():
         rect(top, MET4, cx + spine0, caps_top, cx + spine1, gyo + y + 2.0)
 
     # SUPPLIES OF THE GATES
-    # vdd: the deep n-well's tap ring to the vdd rail above the amplifier
+    # vdd: the deep n-well's tap ring down to the vdd rail, which sits on the
+    # amplifier's top stripe (or on top of its empty place)
+    top_y = ap["vdd"][4] if amp is not None else AMP[1] + AMP_SIZE
+    rail = (top_y, top_y + RAIL)
     x0, y0, x1, y1 = gp["vdd"]
     vdd_x = gxo + x1 - 4.0
-    rect(top, MET2, vdd_x, VDD_RAIL[0], vdd_x + 1.0, gyo + y1)
+    rect(top, MET2, vdd_x, rail[0], vdd_x + 1.0, gyo + y1)
     via(top, vdd_x, gyo + y0, vdd_x + 1.0, gyo + y1, MET1, MET2)
-    rect(top, MET2, VCM_X + 2.0 if amp is None else AMP[0] - 2.0, VDD_RAIL[0], WIDTH, VDD_RAIL[1])
-    label(top, "vdd", MET2, WIDTH - 0.5, sum(VDD_RAIL) / 2)
+    rect(top, MET2, AMP[0], rail[0], WIDTH, rail[1])
+    rect(top, MET1, AMP[0], rail[0], WIDTH - RAIL - 1.0, rail[1])
+    via(top, AMP[0] + 1.0, rail[0] + 0.3, WIDTH - RAIL - 2.0, rail[1] - 0.3, MET1, MET2)
+    label(top, "vdd", MET2, WIDTH - 0.5, sum(rail) / 2)
 
     # vcm: bottom edge, up the channel, over to the gates' right-hand join
     vx0, vy0, vx1, vy1 = gp["vcm"]
@@ -161,15 +167,26 @@ def build():
         y = cy + cp[net]
         rect(top, MET2, cx + 10.0, y - 1.0, x + 0.8, y + 1.0)
         via(top, x, y - 1.0, x + 0.8, y + 1.0, MET2, MET3)
-        high = ap[net][2] + 0.8 if amp is not None else y + 1.0
-        rect(top, MET3, x, 0, x + 0.8, high)
         if amp is not None:
-            via(top, x, ap[net][2], x + 0.8, ap[net][2] + 0.8, MET2, MET3)
+            rise(top, x, ap[net])
+        else:
+            rect(top, MET3, x, 0, x + 0.8, y + 1.0)
         label(top, net, MET3, x + 0.4, 0.5)
 
     if amp is not None:
         wire_amplifier(top, ap, cp)
     return top
+
+
+def rise(top, x, pin):
+    """A met3 line from the bottom edge to just below a bottom pin, then met2 into it.
+
+    The pin's own via2 sits inside the amplifier, so the via2 here stays below it.
+    """
+    y = pin[2]
+    rect(top, MET3, x, 0, x + 0.8, y - 0.9)
+    via(top, x, y - 1.7, x + 0.8, y - 0.9, MET2, MET3)
+    rect(top, MET2, x, y - 1.7, x + 0.8, y + 0.5)
 
 
 def wire_amplifier(top, ap, cp):
@@ -178,23 +195,19 @@ def wire_amplifier(top, ap, cp):
     for net in ("aop", "aon"):
         _, x0, y0, x1, y1 = ap[net]
         x = (x0 + x1) / 2 - 0.4
-        rect(top, MET3, x, 0, x + 0.8, y0 + 0.8)
-        via(top, x, y0, x + 0.8, y0 + 0.8, MET2, MET3)
+        rise(top, x, ap[net])
         label(top, net, MET3, x + 0.4, 0.5)
 
-    # supplies: vss stripe down to the bottom rail, vdd stripe up to the vdd rail
+    # vss stripe down to the bottom rail at both ends
     _, x0, y0, x1, y1 = ap["vss"]
     for x in (x0, x1 - 2.0):
         rect(top, MET1, x, RAIL, x + 2.0, y1)
-    _, x0, y0, x1, y1 = ap["vdd"]
-    rect(top, MET1, x0, y0, x1, VDD_RAIL[1])
-    via(top, x0 + 1.0, VDD_RAIL[0] + 0.3, x1 - 1.0, VDD_RAIL[1] - 0.3, MET1, MET2)
 
     # bias and vcm from the channel
     for net, x in (("vbn", VBN_X), ("vcm", VCM_X)):
         _, x0, y0, x1, y1 = ap[net]
         y = (y0 + y1) / 2
-        rect(top, MET2, x, y - 0.4, x1, y + 0.4)
+        rect(top, MET2, x, y - 0.4, x0 + 0.5, y + 0.4)
         via(top, x, y - 0.4, x + 0.8, y + 0.4, MET2, MET3)
     rect(top, MET3, VBN_X, 0, VBN_X + 0.8, (ap["vbn"][2] + ap["vbn"][4]) / 2 + 0.4)
     label(top, "vbn", MET3, VBN_X + 0.4, 0.5)
@@ -205,12 +218,12 @@ def wire_amplifier(top, ap, cp):
         _, x0, y0, x1, y1 = ap[net]
         y = (y0 + y1) / 2
         spine0, _, spine1 = cp[net]
-        rect(top, MET2, cx + spine0, y - 0.4, x1, y + 0.4)
+        rect(top, MET2, cx + spine0, y - 0.4, x0 + 0.5, y + 0.4)
         via(top, cx + spine0, y - 0.4, cx + spine1, y + 0.4, MET2, MET4)
 
 
-def main(out):
-    top = build()
+def main(out, with_amplifier):
+    top = build(with_amplifier)
     library = gdstk.Library()
     library.add(top, *top.dependencies(True))
     Path(out).parent.mkdir(parents=True, exist_ok=True)
@@ -218,4 +231,4 @@ def main(out):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1])
+    main(sys.argv[1], "--without-amplifier" not in sys.argv[2:])

@@ -123,11 +123,11 @@ def capacitors():
         else:
             rect(cell, MET4, ox, y, sm_x - 1.0, y + 2.0)
             via(cell, sm_x - 2.6, y + 0.2, sm_x - 1.0, y + 1.8, MET4, MET5)
-            rect(cell, MET5, sm_x - 2.6, y + 0.2, sp_x + 1.6, y + 1.8)
-            via(cell, sp_x, y + 0.2, sp_x + 1.6, y + 1.8, MET4, MET5)
+            rect(cell, MET5, sm_x - 2.6, y + 0.2, sp_x + 1.8, y + 1.8)
+            via(cell, sp_x + 0.2, y + 0.2, sp_x + 1.8, y + 1.8, MET4, MET5)
     top = oy + CORE_H
     rect(cell, MET4, sm_x, oy + BUS, sm_x + 2.0, top)
-    rect(cell, MET4, sp_x, oy + PITCH_Y + BUS + 0.2, sp_x + 1.6, top)
+    rect(cell, MET4, sp_x, oy + PITCH_Y + BUS, sp_x + 2.0, top)
 
     # guard ring; its bottom side is cut where the column buses leave and
     # joined again on met2
@@ -141,7 +141,7 @@ def capacitors():
         via(cell, x0 + 0.2, 0.2, x1 - 0.2, guard - 0.2, MET2, MET3)
     rect(cell, MET2, 0.2, 0.2, width - 0.2, guard - 0.2)
 
-    pins = {"sm": (sm_x, top, sm_x + 2.0), "sp": (sp_x, top, sp_x + 1.6),
+    pins = {"sm": (sm_x, top, sm_x + 2.0), "sp": (sp_x, top, sp_x + 2.0),
             "outp": collector["outp"], "outn": collector["outn"], "size": (width, height),
             "guard": (0, height - guard, width, height)}
     return cell, pins
