@@ -16,10 +16,11 @@ except ImportError:
 # FLOORPLAN
 # Capacitors lower left, amplifier lower right, resistor row and gates above;
 # the summing nodes run in the channel between capacitors and amplifier.
-WIDTH, HEIGHT = 312.0, 218.0
+HEIGHT = 218.0
 CAPS = (4.0, 14.0)  # guard's lower-left corner
 AMP = (178.0, 16.0)  # lower-left corner of the amplifier's 130 x 130 um place
 AMP_SIZE = 130.0
+MARGIN = 4.0  # from the amplifier's right side to the cell's edge
 ROW = (58.0, 189.5)  # centre of the resistor row
 GATES = (135.5, 180.0)
 RAIL = 3.0  # vss rail width, bottom and top, met1 and met2
@@ -70,13 +71,14 @@ def build(with_amplifier=True):
     place(top, gates, *GATES)
     if amp is not None:
         place(top, amp, *AMP)
+    width = AMP[0] + (amp.bounding_box()[1][0] if amp is not None else AMP_SIZE) + MARGIN
 
     # VSS RING AND SUBSTRATE TIES
     for y0 in (0.0, HEIGHT - RAIL):
-        rect(top, MET1, 0, y0, WIDTH, y0 + RAIL)
-        via(top, 4.0, y0 + 0.3, WIDTH - 4.0, y0 + RAIL - 0.3, MET1, MET2)
-        substrate_tie(top, 4.0, y0 + 1.0, WIDTH - 4.0, y0 + 2.0)
-    for x0 in (0.0, WIDTH - RAIL):
+        rect(top, MET1, 0, y0, width, y0 + RAIL)
+        via(top, 4.0, y0 + 0.3, width - 4.0, y0 + RAIL - 0.3, MET1, MET2)
+        substrate_tie(top, 4.0, y0 + 1.0, width - 4.0, y0 + 2.0)
+    for x0 in (0.0, width - RAIL):
         rect(top, MET1, x0, 0, x0 + RAIL, HEIGHT)
     label(top, "vss", MET1, 1.5, 1.5)
 
@@ -143,10 +145,10 @@ def build(with_amplifier=True):
     vdd_x = gxo + x1 - 4.0
     rect(top, MET2, vdd_x, rail[0], vdd_x + 1.0, gyo + y1)
     via(top, vdd_x, gyo + y0, vdd_x + 1.0, gyo + y1, MET1, MET2)
-    rect(top, MET2, AMP[0], rail[0], WIDTH, rail[1])
-    rect(top, MET1, AMP[0], rail[0], WIDTH - RAIL - 1.0, rail[1])
-    via(top, AMP[0] + 1.0, rail[0] + 0.3, WIDTH - RAIL - 2.0, rail[1] - 0.3, MET1, MET2)
-    label(top, "vdd", MET2, WIDTH - 0.5, sum(rail) / 2)
+    rect(top, MET2, AMP[0], rail[0], width, rail[1])
+    rect(top, MET1, AMP[0], rail[0], width - RAIL - 1.0, rail[1])
+    via(top, AMP[0] + 1.0, rail[0] + 0.3, width - RAIL - 2.0, rail[1] - 0.3, MET1, MET2)
+    label(top, "vdd", MET2, width - 0.5, sum(rail) / 2)
 
     # vcm: bottom edge, up the channel, over to the gates' right-hand join
     vx0, vy0, vx1, vy1 = gp["vcm"]
