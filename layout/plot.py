@@ -1,5 +1,6 @@
 # Generates doc/int2_layout.png from the GDS: python layout/plot.py GDS PNG
 import sys
+from pathlib import Path
 
 import gdstk
 import matplotlib
@@ -45,6 +46,7 @@ def main(gds, png):
     axes.set_title(f"{top.name}, {x1 - x0:.0f} x {y1 - y0:.0f} um")
     axes.legend(loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=7)
     figure.tight_layout()
+    Path(png).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(png)
 
 
