@@ -1,5 +1,3 @@
-"""Top cell of int2: python layout/int2.py OUT.gds [--without-amplifier]"""
-
 import sys
 from pathlib import Path
 

@@ -1,4 +1,4 @@
-"""Capacitor array, branch resistors and branch gates of int2, with the drawing helpers of the top cell."""
+import math
 
 import gdstk
 
@@ -75,6 +75,8 @@ def capacitors():
     """The array with its met3 guard; the origin is the guard's lower-left corner."""
     # A 2 um met4 strap on the top plate in place of full cover: with met4 over
     # the whole plate, Magic's extraction adds met4-to-met3 overlap in parallel.
+    # The generator's 30 um limit sits in its parameter check, which this call
+    # does not pass through, so the unit comes out at 30.6 um.
     unit, _ = devices.draw("cint_unit", "sky130_fd_pr__cap_mim_m3_1", w=30.6, l=30.6,
                            ccov=1, top_metal_width=2.0)
     cell = gdstk.Cell("int2_capacitors")
@@ -142,8 +144,7 @@ def capacitors():
     rect(cell, MET2, 0.2, 0.2, width - 0.2, guard - 0.2)
 
     pins = {"sm": (sm_x, top, sm_x + 2.0), "sp": (sp_x, top, sp_x + 2.0),
-            "outp": collector["outp"], "outn": collector["outn"], "size": (width, height),
-            "guard": (0, height - guard, width, height)}
+            "outp": collector["outp"], "outn": collector["outn"], "size": (width, height)}
     return cell, pins
 
 
@@ -280,7 +281,6 @@ def device(cell, mos, y, a_bar, b_bar, vcm_line):
     half = (ring[2] - ring[0]) / 2 - 0.4
     via(cell, -half, y + ring[1] - 0.08, half, y + ring[3] + 0.08, LI, MET1)
     rect(cell, MET1, -0.3, vcm_line[1], 0.3, y + ring[1])
-    return y, drop
 
 
 def column(name, nmos, pmos, nmos_phase, pmos_phase, b_line=None):
@@ -330,7 +330,7 @@ def gates():
     centres = []
     for index, (child, line, mirrored) in enumerate(order):
         x = index * pitch + (COLUMN[1] if mirrored else -COLUMN[0])
-        place(cell, child, x, 0, rotation=3.141592653589793 if mirrored else 0, x_reflection=mirrored)
+        place(cell, child, x, 0, rotation=math.pi if mirrored else 0, x_reflection=mirrored)
         centres.append(x)
         y = E_LINES[line]
         via(cell, x - 0.4, y - 0.3, x + 0.4, y + 0.3, MET2, MET3)
