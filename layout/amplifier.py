@@ -1,5 +1,3 @@
-"""The amplifier of int2: the op-amp (ota) and its common-mode feedback (cmfb) as one cell."""
-
 import sys
 
 import gdstk
