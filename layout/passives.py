@@ -62,8 +62,11 @@ PATTERN = ["ABBA", "BAAB", "BAAB", "ABBA"]  # rows from the bottom
 PLATE_W, PLATE_H = 32.46, 31.0  # unit's met3 bottom plate
 GAP = 4.5  # between plates: one 2 um bus, 1.45 um from the next unrelated capm (capm.11)
 BUS = (GAP - 2.0) / 2  # bus offset in its gap
+# The outer buses serve one row or column of units and are half as wide, so
+# the net on three buses carries the same metal as the net on two.
+BUS_W = [1.0, 2.0, 2.0, 2.0, 1.0]
 PITCH_X, PITCH_Y = PLATE_W + GAP, PLATE_H + GAP
-STRAP = (-1.735, 0.275)  # unit's met4 top-plate strap, x from its centre
+STRAP = (-1.235, -0.225)  # unit's met4 top-plate strap, x from its centre
 CORE_W, CORE_H = 4 * PITCH_X + GAP, 4 * PITCH_Y + GAP
 
 
@@ -73,12 +76,12 @@ def unit_centre(column, row):
 
 def capacitors():
     """The array with its met3 guard; the origin is the guard's lower-left corner."""
-    # A 2 um met4 strap on the top plate in place of full cover: with met4 over
+    # A 1 um met4 strap on the top plate in place of full cover: with met4 over
     # the whole plate, Magic's extraction adds met4-to-met3 overlap in parallel.
     # The generator's 30 um limit sits in its parameter check, which this call
     # does not pass through, so the unit comes out at 30.6 um.
     unit, _ = devices.draw("cint_unit", "sky130_fd_pr__cap_mim_m3_1", w=30.6, l=30.6,
-                           ccov=1, top_metal_width=2.0)
+                           ccov=1, top_metal_width=1.0)
     cell = gdstk.Cell("int2_capacitors")
     guard = 2.0
     ox = oy = guard  # core origin inside the guard
@@ -90,27 +93,23 @@ def capacitors():
 
             # bottom plate to the column bus on the left (even) or right side
             left = (column % 2 == 0) == (kind == "A")
-            if left:
-                rect(cell, MET3, cx - PLATE_W / 2, cy - PLATE_H / 2, cx - PLATE_W / 2 - BUS - 0.5, cy + PLATE_H / 2)
-            else:
-                rect(cell, MET3, cx + PLATE_W / 2, cy - PLATE_H / 2, cx + PLATE_W / 2 + BUS + 0.5, cy + PLATE_H / 2)
+            side = -1 if left else 1
+            rect(cell, MET3, cx + side * PLATE_W / 2, cy - PLATE_H / 2, cx + side * (PLATE_W + GAP) / 2, cy + PLATE_H / 2)
 
             # top plate to the row bus below (even) or above
             down = (row % 2 == 0) == (kind == "A")
             x0, x1 = cx + STRAP[0], cx + STRAP[1]
-            if down:
-                rect(cell, MET4, x0, cy - 15.0, x1, cy - PLATE_H / 2 - BUS - 0.5)
-            else:
-                rect(cell, MET4, x0, cy + 15.0, x1, cy + PLATE_H / 2 + BUS + 0.5)
+            side = -1 if down else 1
+            rect(cell, MET4, x0, cy + side * 15.0, x1, cy + side * (PLATE_H + GAP) / 2)
 
     # column buses (met3, bottom plates): even ones outp, odd ones outn; they
     # leave through the bottom of the guard to collectors on met2
     collector = {"outp": oy - 6.0, "outn": oy - 9.0}
-    for index in range(5):
+    for index, bus in enumerate(BUS_W):
         net = "outp" if index % 2 == 0 else "outn"
-        x = ox + index * PITCH_X + BUS
-        rect(cell, MET3, x, collector[net] - 1.0, x + 2.0, oy + CORE_H - 1.0)
-        via(cell, x, collector[net] - 1.0, x + 2.0, collector[net] + 1.0, MET2, MET3)
+        x = ox + index * PITCH_X + (GAP - bus) / 2
+        rect(cell, MET3, x, collector[net] - 1.0, x + bus, oy + CORE_H - 1.0)
+        via(cell, x, collector[net] - 1.0, x + bus, collector[net] + 1.0, MET2, MET3)
     width = 2 * guard + CORE_W
     for net, y in collector.items():
         rect(cell, MET2, ox + BUS, y - 1.0, width + 2.0, y + 1.0)
@@ -118,10 +117,11 @@ def capacitors():
     # row buses (met4, top plates): even ones sm, odd ones sp, joined by two
     # spines on the right; sp crosses the sm spine on met5
     sm_x, sp_x = width + 1.0, width + 6.0
-    for index in range(5):
+    for index, bus in enumerate(BUS_W):
         y = oy + index * PITCH_Y + BUS
         if index % 2 == 0:
-            rect(cell, MET4, ox, y, sm_x + 2.0, y + 2.0)
+            low = y + (2.0 - bus) / 2
+            rect(cell, MET4, ox, low, sm_x + 2.0, low + bus)
         else:
             rect(cell, MET4, ox, y, sm_x - 1.0, y + 2.0)
             via(cell, sm_x - 2.6, y + 0.2, sm_x - 1.0, y + 1.8, MET4, MET5)
