@@ -7,6 +7,10 @@ saltune input-referred noise at 100 kHz, phases held static
 * KLU gives wrong .noise results here, so the sparse solver is used.
 .options sparse
 
+* Each phase is held static, so this is an estimate: the op-amps' noise that
+* the switching folds down from the harmonics of 10 MHz is not in it. The
+* bench weights the two phases by the duty of the code's level.
+
 * Two copies of the filter, one held in each phase, so that each operating
 * point starts from its own nodeset. They share only the ideal supply.
 VDD vdd 0 {vdd}

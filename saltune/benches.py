@@ -8,6 +8,7 @@ import sys
 import time
 
 from . import biquad, filterdeck, fixture, levels, loopbench, rampslope, spectrum, spice, transient, trim
+from . import noise as noise_sum
 
 TARGET = 500e3
 TRIM_TEMP = 27
@@ -278,6 +279,77 @@ def sw2r(corner):
     say("ratio_error_pct", error)
 
 
+NOISE_DECK = spice.ROOT / "benches/noise.sp"
+WIDTH_HALF_SLOTS = 16
+
+
+def _noise_deck(corner):
+    """benches/noise.sp under the corner's models and cells, which take the
+    place of its own includes."""
+    lines = NOISE_DECK.read_text().splitlines()
+    body = [line for line in lines[1:] if not line.lower().startswith(".include")]
+    return "\n".join([f"* {lines[0]}"] + corner.preamble() + body) + "\n"
+
+
+def _phase_width_deck(corner):
+    vdd = corner.vdd
+    vcm = vdd / 2
+    period = fixture.PERIOD
+    lines = ["* saltune phase widths at a pulse duty"]
+    lines += corner.preamble()
+    lines += fixture.supplies(vdd)
+    lines += fixture.pulse_duty(WIDTH_HALF_SLOTS, vdd)
+    lines.append("XDUT inp inn outp outn vcm duty ibias vdd 0 saltune_core")
+    lines += fixture.filter_io(vcm)
+    lines += fixture.core_nodesets(vdd)
+    lines += [".control", "save v(xdut.p1) v(xdut.p2)", f"tran 20p {4.5 * period:g}"]
+    # p2 is high from the start, so its third rise opens the third period's p2 pulse
+    for phase in ("p1", "p2"):
+        lines.append(f"meas tran {phase}_rise when v(xdut.{phase})={vdd / 2:g} rise=3")
+    lines.append(f"meas tran p1_fall when v(xdut.p1)={vdd / 2:g} fall=3")
+    lines.append(f"meas tran p2_fall when v(xdut.p2)={vdd / 2:g} fall=4")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def phase_losses(corner):
+    """Share of the period that p1 and p2 each lose to the dead time, from the
+    core's own phase path and gate loads."""
+    log = spice.run(_phase_width_deck(corner), corner.workdir / "phase_width", "phase_width")
+    times = spice.measures(log)
+    order = [times["p1_rise"], times["p1_fall"], times["p2_rise"], times["p2_fall"]]
+    if order != sorted(order):
+        raise ValueError(f"phase edges out of order: p1 {order[0]:g} to {order[1]:g} s, "
+                         f"p2 {order[2]:g} to {order[3]:g} s")
+    return noise_sum.phase_losses(WIDTH_HALF_SLOTS, order[1] - order[0], order[3] - order[2], fixture.PERIOD)
+
+
+def noise(corner):
+    """Input-referred noise at 100 kHz at mid code and at the trimmed code,
+    estimated from .noise with the phases held static; the worse is the row's."""
+    table = levels.read_sv_table((spice.ROOT / "rtl/duty_gen.sv").read_text())
+    code, _ = trimmed(corner)
+    losses = phase_losses(corner)
+    values = spice.measures(spice.run(_noise_deck(corner), corner.workdir / "noise", "noise"))
+    for name in ("vn_p1", "vn_p0", "rin_p1", "rin_p0"):
+        if name not in values:
+            raise ValueError(f"the noise deck printed no {name}")
+    say("vn_p1_nv_rthz", values["vn_p1"] * 1e9)
+    say("vn_p2_nv_rthz", values["vn_p0"] * 1e9)
+    say("rin_p1_kohm", values["rin_p1"] / 1e3)
+    say("rin_p2_kohm", values["rin_p0"] / 1e3)
+    say("p1_loss_pct", 100 * losses[0])
+    say("p2_loss_pct", 100 * losses[1])
+    worst = 0.0
+    for label, which in (("mid", filterdeck.MID_CODE), ("trim", code)):
+        density = noise_sum.filter_noise(values, table[which], losses)
+        say(f"{label}_code", which)
+        say(f"{label}_level", table[which])
+        say(f"vn_{label}_nv_rthz", density)
+        worst = max(worst, density)
+    say("vn_nv_rthz", worst)
+
+
 LEVEL_HALF_SLOTS = tuple(range(0, 33, 4))
 GENERATOR_CODES = (1, 8, 15)
 
@@ -300,7 +372,7 @@ def level_cutoffs(corner):
 BENCHES = {"code_range": code_range, "cutoff": cutoff, "filter_sine": filter_sine,
            "filter_step": filter_step, "hd3": hd3, "startup": startup, "restart": restart,
            "loop": loop, "sw2r": sw2r, "power": power,
-           "level_cutoffs": level_cutoffs}
+           "noise": noise, "level_cutoffs": level_cutoffs}
 
 
 def main(argv=None):
