@@ -70,7 +70,7 @@ test: pytest signoff
 pytest: venv logic gmid
 	$(PYTHON) -m pytest -q
 
-signoff: venv logic
+signoff: venv logic layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
