@@ -21,9 +21,4 @@ CWD dutyb vss 20f
 * Outputs: about 500 um from int2 to int1's R3 array and the pins.
 CWOP outp vss 50f
 CWON outn vss 50f
-* int2's own wiring until its extraction is simulated: 100 um on the outputs
-* plus the MIM bottom plates, 150 um on the summing nodes (not reachable from
-* here, so left out).
-CW2P outp vss 100f
-CW2N outn vss 100f
 .ends

@@ -100,9 +100,9 @@ def core_wiring():
     """saltune_core's output wire estimates, for benches that build the core
     from its integrators."""
     text = (ROOT / "circuits/saltune_core.spice").read_text()
-    lines = [line.replace(" vss ", " 0 ") for line in text.splitlines() if line.startswith(("CWOP", "CWON", "CW2P", "CW2N"))]
-    if len(lines) != 4:
-        raise ValueError("circuits/saltune_core.spice has no four output wire estimates")
+    lines = [line.replace(" vss ", " 0 ") for line in text.splitlines() if line.startswith(("CWOP", "CWON"))]
+    if len(lines) != 2:
+        raise ValueError("circuits/saltune_core.spice has no two output wire estimates")
     return ["* OUTPUT WIRING"] + lines
 
 
