@@ -1,5 +1,60 @@
 # Layout of int2
 
+int2 is one gdstk cell, 302 x 218 um, drawn by layout/int2.py with its parts in layout/amplifier.py and layout/passives.py. `make layout` writes build/gds/int2.gds. Every device comes from Magic's own sky130 generators through layout/devices.py, which keeps the generated views under build/gds/devices. The plot in doc/int2_layout.png is made from the same GDS by `make layout-plot`. Places, sizes and distances below were read from the GDS and the generator's cells that `make layout` wrote at commit abe50a9.
+
+## Floorplan
+
+| Part | Cell | Place in int2 (um) | Size (um) |
+|---|---|---|---|
+| capacitor array | int2_capacitors | lower left, guard's corner at (4, 14) | 156.3 x 150.5 with its guard |
+| amplifier (op-amp and CMFB) | int2_amplifier | lower right, corner at (178, 16) | 120 x 105.85 |
+| branch resistors | int2_resistors | top left, centred at (58, 189.5) | 97.6 x 35.7 |
+| branch gates | int2_gates | top, between the resistors and the right side, x = 132.5 to 197.5, y = 169 to 213 | six columns at a 9.5 um pitch |
+
+A vss ring of met1, 3 um wide, runs round the whole cell. Along the top and bottom sides it also carries met2 and a row of substrate ties. The met3 guard of the capacitor array and the guard ring of the resistor row are tied to it. vdd is a rail of met1 and met2 on the amplifier's top stripe (y = 121.85 to 124.85), which leaves at the right edge, and the tap ring of the gates' deep n-well comes down to it on met2.
+
+The top-plate spines of sm and sp run up the capacitor array's right side. Beyond them a 10 um channel (x = 168 to 178) holds the vcm and vbn verticals on met3 and the met2 legs from the spines to the amplifier's inputs. The bottom-plate collectors run right on met2 under the array. Each output is a met3 line from the bottom edge up into its amplifier pin, and picks up its collector on the way. aop and aon come down from the amplifier's pins to the bottom edge in the same way.
+
+The summing nodes are kept short. sm and sp leave the gates' risers on met4 along the gates' lower edge (y = 169 to 171), 17 and 20 um to the spines, and reach the amplifier's inputs over 12 to 17 um of met2. The phase lines enter at the top edge on met4 and run on met3 across the six gate columns as a bundle between two vss shields, which are tied to the top rail. The bundle never crosses a summing node. The resistor ends run on met3 from the row's top tracks down to the gates' e-lines in a staircase, so that no end crosses another.
+
+## Matching
+
+| Group | As drawn |
+|---|---|
+| integrating capacitors | The 16 units of XCP (A) and XCN (B), each 30.6 x 30.6 um, in one 4 x 4 array with rows ABBA, BAAB, BAAB, ABBA from the bottom. Both centroids lie at the array's centre. There are no dummy units. A met3 guard at vss surrounds the array, and each capacitor meets it on eight unit sides (A at the four corners, B along the edges). Bottom plates go to met3 column buses (outp and outn in turn) and top plates to met4 row buses (sm and sp in turn). The outer buses serve one row or column and are 1 um wide against 2 um inside, so each net carries the same bus metal. |
+| branch resistors | 29 bars of res_high_po, 2.85 x 30 um, from one generator array in one guard ring, all in the same orientation with their heads in line. The 26 units sit at positions -14 to 14 with a dummy at each end and one in the centre, shorted to the ring. R1P is at +-5 and +-13, R1N at +-7 and +-12, and R2P and R2N (nine each) are mirror images, so all four centroids lie exactly on the centre bar. |
+| input pair | Four fingers a side as A A B B B B A A, in common centroid, with a tail-shorted dummy at each end (see Amplifier). |
+| error pair | Two fingers a side as A B B A between dummies. |
+| sense resistors | Six equal segments a side, interleaved as A B B A A B B A A B B A in one ring. |
+| gates | The six transmission gates in columns XG2P, XG1P, XK1, XK2, XG1N, XG2N, with the right three mirrored about the centre. The six NMOS sit in one deep n-well, whose n-well ring and n-tap ring go to vdd. Each NMOS has the generator's p+ guard ring tied to vcm, 0.34 um from the sides of its diffusion and 0.70 um from its ends. The PMOS sit in an n-well of their own, 4.9 um above the deep n-well, tapped to vcm by their guard rings, apart from the amplifier's vdd n-wells. |
+
+## MIM top plates
+
+Magic's sky130 extraction counts met4 over a MIM's capm as met4-to-met3 overlap in parallel with the capacitor, although the capm shields most of it. The project's tool notes (section SKY130) record a lone 30 x 30 um unit from the generator that extracted 79 fF of it (4.3% of the unit) with met4 over the whole plate, and 9 fF with a 2 um strap. That test was not rerun here. To avoid this false load, every top plate is contacted by a narrow strap with via3 only under it. Each integrating unit has a 1 um met4 strap across its plate, extended to its row bus, and the Miller capacitors have a 2 um strap (see Amplifier).
+
+The generator clamps a MIM side to 30 um in its parameter check. The integrating unit is drawn by calling the generator's draw procedure directly, which skips that check, so it comes out at 30.6 um and LVS compares it at W = L = 30.6.
+
+## Ports
+
+Every port is labelled on its metal in the top cell.
+
+| Port | Layer | Edge | Position (um) |
+|---|---|---|---|
+| ap | met2 | left | y = 190.7 to 191.3 |
+| an | met2 | left | y = 187.7 to 188.3 |
+| p1 | met4 | top | x = 192.9 to 193.7 |
+| p1b | met4 | top | x = 194.1 to 194.9 |
+| p2 | met4 | top | x = 195.3 to 196.1 |
+| p2b | met4 | top | x = 196.5 to 197.3 |
+| vcm | met3 | bottom | x = 171.0 to 171.8 |
+| vbn | met3 | bottom | x = 174.0 to 174.8 |
+| outp | met3 | bottom | x = 193.6 to 194.4 |
+| aop | met3 | bottom | x = 213.6 to 214.4 |
+| aon | met3 | bottom | x = 261.6 to 262.4 |
+| outn | met3 | bottom | x = 281.6 to 282.4 |
+| vdd | met2 | right | y = 121.85 to 124.85 |
+| vss | met1 | all four | the 3 um ring |
+
 ## Amplifier
 
 The op-amp and its CMFB are one cell, int2_amplifier (layout/amplifier.py), 120 x 105.85 um. Every device comes from Magic's own sky130 generator. The op-amp is symmetric about the vertical centre line, and the script places the rows from the vss rail at the bottom to the vdd rail at the top:
@@ -27,3 +82,55 @@ Pins sit on met2 at the cell's edges, and vdd and vss are the met1 rails along t
 | vdd, vss | top, bottom | the whole width, 3 um |
 
 We checked the cell alone with a scratch configuration of kind analog (the cell, circuits/ota.spice and circuits/cmfb.spice), at commit ce3f7f1. `signoff run --only drc,lvs` gave no violation in either the KLayout or the Magic deck, and 45 devices and 10 ports matched, with the four shorted dummies dropped. From `signoff extract` of the same cell, the extracted layout has 16.0 fF on sp and 14.9 fF on sm, most of it the input pair's own gate overlap, and 4.8 fF on each Miller top plate.
+
+## Sign-off results
+
+The whole cell was judged by `signoff run signoff/int2.toml -j 2 -v` at commit abe50a9, and the verdict was SIGNOFF PASS. The figures below come from that run, and every figure but the area is taken from the extracted layout.
+
+| Check | Result |
+|---|---|
+| drc | no violation in the KLayout deck or in Magic's full rules |
+| lvs | 99 devices and 14 ports match |
+| pex | 2043 fF of wiring capacitance (capacitance only) |
+| area | int2.area_um2 = 65836 |
+| pm_int2 | 63.25 deg at ff_hot, the worst of three corners, against at least 55 |
+| faults | missing_r1n_via (tests/faults/missing_r1n_via.patch) caught by lvs:int2 |
+
+pm_int2 comes from the int2_loop bench, with int2 extracted and int1 as schematic. Each loop was read in both static phases, and the row takes the worst of the four margins:
+
+| Corner | Differential, p1 / p2 (deg) | Common mode, p1 / p2 (deg) | pm_int2 (deg) |
+|---|---|---|---|
+| tt | 74.33 / 73.54 | 69.73 / 69.22 | 69.22 |
+| ss_cold | 68.44 / 68.13 | 76.75 / 76.56 | 68.13 |
+| ff_hot | 68.59 / 67.52 | 64.19 / 63.25 | 63.25 |
+
+The largest extracted capacitances, summed by net pair from the netlist that the run wrote (build/signoff/int2/netlists/int2.spice), are:
+
+| Nets | fF |
+|---|---|
+| vdd, vss | 254.5 |
+| outp, vss | 180.7 |
+| outn, vss | 178.0 |
+| vcm, vss | 103.7 |
+| vcm, vdd | 95.7 |
+| outp, sm | 65.2 |
+| outn, sp | 63.6 |
+| sm, vss | 59.8 |
+| vbn, vss | 57.0 |
+| sp, vss | 45.8 |
+| aop, vss | 45.6 |
+| aon, vss | 45.4 |
+| outn, outp | 37.4 |
+
+Most of the 180 fF from each output to vss should be the bottom plates' capacitance to the substrate, which is real (the tool notes give 19 fF for a lone 30 x 30 um unit). outp to sm and outn to sp (0.43% of the 15 pF) lie in parallel with the integrating capacitors, so the extracted integrator has that much more capacitance than the schematic. Each resistor end couples 13.6 to 13.8 fF into its summing node, and each phase line 0.8 to 2.4 fF.
+
+## Departures from the plan
+
+We read the drawing against the plan's layout of int2 and the design review's findings 12 to 19. Findings 12, 14, 18 and 19 hold in the drawing and in int2's own run, finding 17 is carried by saltune_core's schematic, and finding 16 concerns the logic bench. The drawing departs from the rest as follows:
+
+- vdd has no ring. It is one rail of met1 and met2 on the amplifier's top stripe, and the vss ring carries met2 and substrate ties only along the top and bottom sides.
+- The capacitor array has no dummy units. A met3 guard surrounds it instead, which the plan allows.
+- sm and sp are not drawn alike. The extraction gives 59.8 fF from sm to vss and 45.8 fF from sp.
+- The phase bundle crosses no summing node, but in every gate column the met4 gate drops run parallel to the summing-node riser, the NMOS drop 5.0 um from it over about 26 um and the PMOS drop 6.5 um from it over about 8 um.
+- The cell is 65836 um^2, 5% over the 250 x 250 um expected, and an area of about 100 x 90 um above the amplifier is left empty.
+- The models configuration does not simulate int2's extraction yet (the row layout_int2 in signoff/pending). The runs that findings 13 and 15 name with int2 extracted, pm_opamp and pm_cmfb and code_range, have therefore not been run. Findings 13 and 15 hold for int2's own checks (the aop and aon ports, pm_int2 on the extraction, and the 30.6 um units through LVS).
