@@ -7,4 +7,4 @@ After the gate contacts of XM3B and XM4B (cell amp_loadcm) moved from the bottom
 devices.draw saves each device as NAME.mag under build/gds/devices. Magic's `load NAME` opened the saved view of the old parameters, and the generator painted the new device over it, so the GDS held both.
 
 ## Fix
-The device's cached files were removed and the device redrawn. devices.draw should delete NAME.mag before Magic loads the name, so that a change of parameters always starts from an empty cell.
+The device's cached files were removed and the device redrawn. devices.draw now deletes NAME.mag and NAME.gds before Magic loads the name, so a change of parameters always starts from an empty cell.
