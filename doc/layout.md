@@ -133,4 +133,4 @@ We read the drawing against the plan's layout of int2 and the design review's fi
 - sm and sp are not drawn alike. The extraction gives 59.8 fF from sm to vss and 45.8 fF from sp.
 - The phase bundle crosses no summing node, but in every gate column the met4 gate drops run parallel to the summing-node riser, the NMOS drop 5.0 um from it over about 26 um and the PMOS drop 6.5 um from it over about 8 um.
 - The cell is 65836 um^2, 5% over the 250 x 250 um expected, and an area of about 100 x 90 um above the amplifier is left empty.
-- The models configuration does not simulate int2's extraction yet (the row layout_int2 in signoff/pending). The runs that findings 13 and 15 name with int2 extracted, pm_opamp and pm_cmfb and code_range, have therefore not been run. Findings 13 and 15 hold for int2's own checks (the aop and aon ports, pm_int2 on the extraction, and the 30.6 um units through LVS).
+- The models configuration simulates int2's extraction in every bench from commit 25a3b3f on. The figures of pm_opamp, pm_cmfb and code_range with int2 extracted are in the README's table of results.
