@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any design work, by hand arithmetic on kit model
-parameters, and fixed as below. A second reading of the plan and the
+parameters, and fixed as below. Rows 12 to 19 come from the review of the plan's layout,
+model and logic sections, and a second reading of the plan and the
 specification added the start-up case at the end. Each row names the test or
 run that covers it. Figures quoted here are from the schematic at tt unless a
 row says otherwise, and the README's table names the run that made them.
@@ -113,6 +114,70 @@ row says otherwise, and the README's table names the run that made them.
      - README results table gives each bench's CPU time and the CI run's
        time.
    * - 12
+     - sw2r held four 15 fF wire capacitors, so int2, which contains an
+       sw2r, would meet ideal elements in LVS, and deleting them from sw2r
+       would strip int1's twelve end loads.
+     - blocks int2's LVS
+     - The resistor-end nets are ports of sw2r (e1p, e1n, e2p, e2n); int1
+       carries the twelve 15 fF estimates, int2 none.
+     - signoff/int2.toml lvs (99 devices and 14 ports match); every row of
+       the models configuration with int1's loads in place.
+   * - 13
+     - The loop bench inserted its probes by rewriting the op-amp's line and
+       read headroom by device name, which a flat, renumbered extraction
+       does not allow.
+     - blocks pm_int2
+     - The op-amp outputs leave int2 as ports aop and aon, joined to outp and
+       outn in saltune_core. The loop benches put their probes between them
+       and read headroom from node voltages (x2.xa_tail on the extraction).
+     - pm_int2 on the extracted int2 (int2_loop); pm_opamp and pm_cmfb in the
+       models configuration with int2 extracted.
+   * - 14
+     - Magic forms the p-well inside a deep n-well only near tap or
+       diffusion, so an NMOS far from its vcm tap gets an unnamed body.
+     - blocks int2's LVS
+     - A vcm p+ tap beside every NMOS of the gates, 0.34 um from the sides
+       of its diffusion and 0.70 um from its ends (layout/passives.py).
+     - signoff/int2.toml lvs.
+   * - 15
+     - The kit's MIM generator clamps a side to 30 um, 3.9% below the 30.6 um
+       unit.
+     - degrades LVS and range_low
+     - layout/passives.py calls the generator's draw procedure directly,
+       past the parameter check that clamps, so the unit is 30.6 um.
+     - signoff/int2.toml lvs (units matched at 30.6 um); code_range with
+       int2 extracted.
+   * - 16
+     - The logic bench has no corner and benches share no results, so a
+       cutoff check there would run on parameters no simulation made.
+     - minor
+     - The logic bench checks levels only; the cutoff against the code
+       belongs to the model bench at tt.
+     - duty_bench and the model bench, which are not built yet (listed in
+       signoff/pending).
+   * - 17
+     - int2's 150 fF output estimate held about 500 um of wire outside int2,
+       which its extraction drops.
+     - minor
+     - saltune_core carries 50 fF a side (CWOP, CWON); int2's interim
+       estimate was removed when its extraction went into every bench.
+     - Every bench of the models configuration with int2 extracted.
+   * - 18
+     - In one row of 26 units R2P and R2N (nine units each) cannot share the
+       array's centroid.
+     - minor
+     - 29 places: a dummy at each end and one in the centre, with every
+       chain's centroid on the centre bar.
+     - tests/test_layout.py computes the four centroids from the row that
+       layout/passives.py places; signoff/int2.toml lvs.
+   * - 19
+     - A pm_int2 bench that holds R3's far end with an ideal source puts an
+       ideal element between the IP's blocks.
+     - minor
+     - int2 is loaded by int1 as schematic, as in the filter's loop bench.
+     - int2_loop (saltune/benches.py) builds the core from circuits/ with
+       int2 extracted.
+   * - 20
      - With the preceding stage switched off, the inputs fall to 0 V, the
        input pairs turn off, the fixed loads pull the first stages up and the
        outputs latch at 0 V, and int2 follows int1. Found at ss_cold, 1.7 V.
