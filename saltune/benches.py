@@ -53,13 +53,20 @@ def cutoff(corner):
     say("drift_pct", report["drift_pct"])
 
 
-def filter_sine(corner):
-    code, rates = trimmed(corner)
+def filter_sine(corner, code=None):
+    """Gains at 100 kHz and 500 kHz at the trimmed code, or at a given code
+    with the ramp slopes taken at that code."""
+    if code is None:
+        code, rates = trimmed(corner)
+    else:
+        rates = rampslope.evaluate(corner, code, tag=f"code{code}")
     gains = filterdeck.sine_gains(corner, code)
     # Rin's rate only scales both gains, so R3's stands in for it
     model = (biquad.gain_db(500e3, rates["r3"], rates["r3"], rates["rq"], rates["r2"])
              - biquad.gain_db(100e3, rates["r3"], rates["r3"], rates["rq"], rates["r2"]))
     say("code", code)
+    say("biquad_f_khz", rates["f3db"] / 1e3)
+    say("biquad_q", biquad.f0_q(rates["r3"], rates["rq"], rates["r2"])[1])
     say("gain_100k_db", gains[100e3])
     say("gain_500k_db", gains[500e3])
     say("rel_gain_500k_db", gains[500e3] - gains[100e3])
@@ -385,16 +392,24 @@ BENCHES = {"code_range": code_range, "cutoff": cutoff, "filter_sine": filter_sin
            "filter_step": filter_step, "hd3": hd3, "startup": startup, "restart": restart,
            "loop": loop, "int2_loop": int2_loop, "sw2r": sw2r, "power": power,
            "noise": noise, "level_cutoffs": level_cutoffs}
+FIXED_CODE = {"filter_sine"}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--code", type=int, choices=range(CODES), metavar="0..15",
+                        help="a fixed trim code in place of the trim (filter_sine)")
     args = parser.parse_args(argv)
+    options = {}
+    if args.code is not None:
+        if args.bench not in FIXED_CODE:
+            parser.error(f"{args.bench} takes no fixed code")
+        options["code"] = args.code
     corner = spice.Corner()
     start = time.process_time()
     try:
-        BENCHES[args.bench](corner)
+        BENCHES[args.bench](corner, **options)
     except (spice.SimulationError, ValueError, RuntimeError, FileNotFoundError) as error:
         print(f"{args.bench} failed: {error}", file=sys.stderr)
         return 1
