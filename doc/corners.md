@@ -19,3 +19,41 @@ Input-referred differential noise at 100 kHz, in nV/rtHz:
 The binding row holds at every corner, with 11.5 nV/rtHz to spare at ff_hot. The stretch row is missed at ff_hot only, and only at the trimmed code. The trim there picks level 9, so the branches sit on R2 for 86% of the period and the noise comes close to the p2 figure. At mid code ff_hot reads 44.75 nV/rtHz. The README's 44.6 nV/rtHz (met) comes from commit 0cb4427, before the bench took the trimmed code, and no longer holds for the row.
 
 Each corner took 91 to 93 s of CPU. A run of the same command at commit f65eb30 gave the same figures.
+
+## Integrating capacitance, 15 pF against 20 pF
+
+The specification allows 15 to 20 pF per integrator. A larger capacitor lets every loop resistor shrink by the same factor at the same cutoff, which lowers the resistors' noise by the square root of that factor. We measured a 20 pF design in a scratch copy of commit f65eb30 outside the repository, with two changes:
+
+- Every cint unit is W = L = 35.36 um in place of 30.6 um, which is 4/3 of the capacitance with the kit's perimeter term (20.2 pF a side at tt).
+- Every loop resistor unit is shortened so that its branch is 0.75 of its present resistance, the head resistance included (lu 14.36 um becomes 10.46 um for Rin, 30 um becomes 22.19 um for R3 and R2, and 20.83 um becomes 15.31 um for RQ).
+
+The gates, op-amps, CMFB and phase drivers are those of the product. The product circuits and int2's layout stay at 15 pF.
+
+In the copy we ran `signoff sim signoff/saltune.toml noise --corner ff_hot,tt -j 2` and `signoff sim signoff/saltune.toml power --corner tt`. The 15 pF power figure comes from the same power command in the repository at commit 64ec318, the 15 pF noise from the run above. The cutoffs at the trim point are read from the trim runs' own ramps (saltune/rampslope.py, `rates`). The slew figures come from saltune/sizing.py, in the copy with C_FEEDBACK at 20 pF, R1 at 0.75 and the op-amp's 6 kOhm resistive load at 4.5 kOhm. All figures are from the schematic.
+
+| Figure | 15 pF (product) | 20 pF (scratch copy) |
+|---|---|---|
+| Trimmed code, tt and ff_hot | 8 and 3 | 8 and 3 |
+| Cutoff at the trim point, 27 C and 1.8 V, tt code 8 | 492.7 kHz | 490.3 kHz |
+| Cutoff at the trim point, ff_hot code 3 | 500.7 kHz | 498.0 kHz |
+| Noise, ff_hot, trimmed code (the row's worst) | 48.47 nV/rtHz | 44.10 nV/rtHz |
+| Noise, ff_hot, mid code | 44.75 nV/rtHz | 40.99 nV/rtHz |
+| Noise, tt, code 8 | 42.54 nV/rtHz | 38.74 nV/rtHz |
+| Power at tt (row at most 6 mW) | 3.339 mW | 3.339 mW |
+| Slew that the switched-2R integrator needs | 5.06 V/us | 5.06 V/us |
+| Slew that the op-amp gives (sizing estimate) | 39 V/us | 32 V/us |
+| Gate Ron against R1 at ss_cold (project row at most 1%) | 0.71% | 0.95% with the same gates, by scaling |
+| MIM units of 30.6 um a capacitor | 8 (15.2 pF) | 10.7 needed, so 11 (20.9 pF) |
+| Units in one integrator, both capacitors | 16 | 22 |
+| Capacitor array of one integrator, with its guard | 156 x 151 um (23,500 um^2) | 175 x 170 um with 16 units of 35.4 um (29,700 um^2), or 230 x 151 um with 22 units of 30.6 um in a 6 x 4 array (34,700 um^2) |
+
+The notes behind the table:
+
+- The scaling keeps the cutoff within 0.5% and the trimmed codes, so both designs are compared at the same levels.
+- Noise falls by 9% at both corners, less than the 13% of the resistors alone, because the op-amps' share stays. At ff_hot the stretch row (45 nV/rtHz) is met by 0.9 nV/rtHz, about 2%, on an estimate that leaves out the folded op-amp noise.
+- The power bench holds the inputs at vcm, so the lower resistors draw no more current there and the figure does not move. With a 0.25 V peak per side each output drives up to 56 uA into 4.5 kOhm in place of 42 uA into 6 kOhm, against 280 uA of sink current.
+- The worst switched-2R slope depends on T/(R1 C), which the scaling keeps, so the need stays 5.06 V/us. The op-amp's second stage loses the extra load current (Isink - 0.6 V/4.5 kOhm) / (CL + Cc), which leaves 32 V/us, still six times the need.
+- The gates keep their Ron while R1 drops to 0.75, so Ron moves from the 0.71% of R1 measured in the README's run (commit 0cb4427) to 0.95%, close to the 1% project row. Holding 0.8% of R1 needs gates 4/3 as wide (wn 100.3, 71.0 and 50.2 um from the sizing script), which adds a third to the load of the phase drivers.
+- The areas are estimates from the plate, gap and guard of layout/passives.py. int2 is now 302 x 218 um, and the 35.4 um units would grow it by about 19 um each way (about 16%). The kit's MIM generator clamps a side at 30 um, so either 20 pF array is drawn by the script as the present one is. int1, not yet drawn, carries the same increase.
+
+We recommend keeping 15 pF. The 20 pF design is better in noise alone, where it turns the stretch row from missed to met by a margin of 2% on an estimate. The binding row is met by 11.5 nV/rtHz either way. Against it stand 22 capacitor units an integrator in place of 16, the redrawn int2 layout (now DRC- and LVS-clean), wider gates and their drivers, and a fifth less slew. If the stretch row becomes a goal, these figures show that 20 pF reaches it at ff_hot, without margin.
