@@ -79,8 +79,9 @@ row says otherwise, and the README's table names the run that made them.
      - degrades cutoff_trimmed
      - Linear budget; dead time held near 0.4 ns.
      - cutoff bench prints the trimmed code, the 27 C residue and the drift
-       apart; tests/test_trim.py with the target exactly mid-step. The
-       outside-CI run at a process point with 500 kHz mid-step is not made.
+       apart; tests/test_trim.py with the target exactly mid-step; the
+       outside-CI run at tt_midstep of benches/records.toml, recorded in
+       doc/corners.md.
    * - 8
      - Duty-weighting each phase's input-referred PSD averages resistance,
        not conductance (+17%), and the plan's noise sum was wrong.

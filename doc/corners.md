@@ -57,3 +57,29 @@ The notes behind the table:
 - The areas are estimates from the plate, gap and guard of layout/passives.py. int2 is now 302 x 218 um, and the 35.4 um units would grow it by about 19 um each way (about 16%). The kit's MIM generator clamps a side at 30 um, so either 20 pF array is drawn by the script as the present one is. int1, not yet drawn, carries the same increase.
 
 We recommend keeping 15 pF. The 20 pF design is better in noise alone, where it turns the stretch row from missed to met by a margin of 2% on an estimate. The binding row is met by 11.5 nV/rtHz either way. Against it stand 22 capacitor units an integrator in place of 16, the redrawn int2 layout (now DRC- and LVS-clean), wider gates and their drivers, and a fifth less slew. If the stretch row becomes a goal, these figures show that 20 pF reaches it at ff_hot, without margin.
+
+## Trim residue at the mid-step point
+
+`signoff sim benches/records.toml cutoff --corner tt_midstep --samples 0 -j 2 --out build/records/midstep` at commit 64ec318, schematic.
+
+tt_midstep has typical transistors with the passives a little over half way to their low corner, where 500 kHz falls between codes 5 and 6. The run takes the cutoff_trimmed row's four points (-40 and 85 C, 1.7 and 1.9 V). At each one the bench trims at 27 C and 1.8 V, then measures the ramp-slope cutoff at the point, and prints the trimmed code, the 27 C residue and the drift since the trim apart.
+
+The search measured four codes at 27 C and 1.8 V, the same in all four runs:
+
+| Code | 4 | 5 | 6 | 8 |
+|---|---|---|---|---|
+| Cutoff | 462.88 kHz | 484.62 kHz | 513.64 kHz | 571.91 kHz |
+| Against 500 kHz | -7.42% | -3.08% | +2.73% | +14.38% |
+
+The step from code 5 to 6 is 5.99%, and its geometric middle is 498.9 kHz, so 500 kHz lies almost exactly mid-step. The trim keeps code 6, with a residue of +2.73%.
+
+| Point | Cutoff | Drift since the trim | Error against 500 kHz |
+|---|---|---|---|
+| -40 C, 1.7 V | 528.42 kHz | +2.88% | +5.68% |
+| -40 C, 1.9 V | 529.32 kHz | +3.05% | +5.86% |
+| 85 C, 1.7 V | 496.68 kHz | -3.30% | -0.66% |
+| 85 C, 1.9 V | 497.65 kHz | -3.11% | -0.47% |
+
+The worst error is +5.86% at -40 C and 1.9 V, against 8%. Residue and drift add linearly, as the linear budget assumes, and at -40 C they share a sign. Both parts stay inside the linear budget of half a step up to 3.1%, 3.25% of temperature coefficient and 1% for the rest. The residue is 2.73%, and the largest drift, which holds the resistors' coefficient together with the switch and gain-bandwidth drift, is 3.30%. The supply moves the cutoff by 0.17 to 0.19% between 1.7 and 1.9 V.
+
+Had the trim kept code 5 (-3.08%), the drift at 85 C would have added to about -6.4%. That is a sum of the figures above, not a run. Each run took about 90 s of CPU.
