@@ -102,8 +102,9 @@ row says otherwise, and the README's table names the run that made them.
        codes.
      - minor
      - Each branch has a unit of its own length, R1 four units and R2 nine.
-     - filter_sine at codes 0, 8 and 15, outside CI. This belongs to the
-       corner stage and has not been run.
+     - filter_sine at codes 0, 8 and 15 at tt, outside CI (benches of
+       benches/records.toml, recorded in doc/corners.md): Q from the ramp
+       slopes moves 0.66% across the codes.
    * - 11
      - The locked rows imply about 170 ramp evaluations and 90 us of
        whole-filter transients, so 30 minutes on 8 cores needs each

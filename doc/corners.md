@@ -83,3 +83,19 @@ The step from code 5 to 6 is 5.99%, and its geometric middle is 498.9 kHz, so 50
 The worst error is +5.86% at -40 C and 1.9 V, against 8%. Residue and drift add linearly, as the linear budget assumes, and at -40 C they share a sign. Both parts stay inside the linear budget of half a step up to 3.1%, 3.25% of temperature coefficient and 1% for the rest. The residue is 2.73%, and the largest drift, which holds the resistors' coefficient together with the switch and gain-bandwidth drift, is 3.30%. The supply moves the cutoff by 0.17 to 0.19% between 1.7 and 1.9 V.
 
 Had the trim kept code 5 (-3.08%), the drift at 85 C would have added to about -6.4%. That is a sum of the figures above, not a run. Each run took about 90 s of CPU.
+
+## Gain over the codes
+
+`signoff sim benches/records.toml filter_sine_code0 filter_sine_code8 filter_sine_code15 --corner tt -j 3 --out build/records/codes` at commit 64ec318, schematic.
+
+Each bench runs the whole filter's sine test (100 kHz and 500 kHz tones together, through the generator and the kit's buf_4) at a fixed code, with `--code` in place of the trim, and takes the ramp slopes at the same code for the biquad beside it.
+
+| Code (level) | Ramp-slope cutoff | Ramp-slope Q | Gain at 100 kHz | Gain at 500 kHz | 500 kHz against 100 kHz | Biquad, same | Filter minus biquad |
+|---|---|---|---|---|---|---|---|
+| 0 (0) | 324.16 kHz | 0.7130 | 5.959 dB | -2.188 dB | -8.147 dB | -8.280 dB | +0.133 dB |
+| 8 (27) | 492.69 kHz | 0.7164 | 5.995 dB | 2.915 dB | -3.080 dB | -3.145 dB | +0.065 dB |
+| 15 (64) | 724.99 kHz | 0.7177 | 6.005 dB | 5.180 dB | -0.825 dB | -0.835 dB | +0.010 dB |
+
+The 500 kHz gain follows the cutoff, as the trim intends. Q from the ramp slopes moves by 0.66% from code 0 to code 15, against the 1.6 to 4% that R3's unit shared with RQ would give, so each branch's own unit length holds Q across the codes as finding 10 asks. The 100 kHz gain moves by 0.05 dB, mostly the lowpass's own droop at 0.31 of the cutoff at code 0.
+
+The whole filter reads above its biquad at every code. In cutoff terms the three differences are the biquad with its cutoff 0.9%, 0.7% and 0.3% higher. Codes 0 and 15 hold one resistor of each branch for the whole period and do not switch, yet code 0 is 0.13 dB apart, so the difference does not come from the switching alone. At code 8 it is 0.065 dB, over the 0.05 dB of finding 6, which the model has to carry. The runs took 72, 114 and 73 s of CPU.
