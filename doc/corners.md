@@ -50,7 +50,7 @@ In the copy we ran `signoff sim signoff/saltune.toml noise --corner ff_hot,tt -j
 The notes behind the table:
 
 - The scaling keeps the cutoff within 0.5% and the trimmed codes, so both designs are compared at the same levels.
-- Noise falls by 9% at both corners, less than the 13% of the resistors alone, because the op-amps' share stays. At ff_hot the stretch row (45 nV/rtHz) is met by 0.9 nV/rtHz, about 2%, on an estimate that leaves out the folded op-amp noise.
+- The noise figures are estimates from .noise, as above. Noise falls by 9% at both corners, less than the 13% of the resistors alone, because the op-amps' share stays. At ff_hot the stretch row (45 nV/rtHz) is met by 0.9 nV/rtHz, about 2%, on an estimate that leaves out the folded op-amp noise.
 - The power bench holds the inputs at vcm, so the lower resistors draw no more current there and the figure does not move. With a 0.25 V peak per side each output drives up to 56 uA into 4.5 kOhm in place of 42 uA into 6 kOhm, against 280 uA of sink current.
 - The worst switched-2R slope depends on T/(R1 C), which the scaling keeps, so the need stays 5.06 V/us. The op-amp's second stage loses the extra load current (Isink - 0.6 V/4.5 kOhm) / (CL + Cc), which leaves 32 V/us, still six times the need.
 - The gates keep their Ron while R1 drops to 0.75, so Ron moves from the 0.71% of R1 measured in the README's run (commit 0cb4427) to 0.95%, close to the 1% project row. Holding 0.8% of R1 needs gates 4/3 as wide (wn 100.3, 71.0 and 50.2 um from the sizing script), which adds a third to the load of the phase drivers.
@@ -96,6 +96,6 @@ Each bench runs the whole filter's sine test (100 kHz and 500 kHz tones together
 | 8 (27) | 492.69 kHz | 0.7164 | 5.995 dB | 2.915 dB | -3.080 dB | -3.145 dB | +0.065 dB |
 | 15 (64) | 724.99 kHz | 0.7177 | 6.005 dB | 5.180 dB | -0.825 dB | -0.835 dB | +0.010 dB |
 
-The 500 kHz gain follows the cutoff, as the trim intends. Q from the ramp slopes moves by 0.66% from code 0 to code 15, against the 1.6 to 4% that R3's unit shared with RQ would give, so each branch's own unit length holds Q across the codes as finding 10 asks. The 100 kHz gain moves by 0.05 dB, mostly the lowpass's own droop at 0.31 of the cutoff at code 0.
+The 500 kHz gain follows the cutoff, as the trim intends. Q from the ramp slopes moves by 0.66% from code 0 to code 15, against the 1.6 to 4% that a unit shared by R3 and RQ would give (row 10 of doc/design_review.rst). Each branch's own unit length holds Q across the codes. The 100 kHz gain moves by 0.05 dB, mostly the lowpass's own droop at 0.31 of the cutoff at code 0.
 
-The whole filter reads above its biquad at every code. In cutoff terms the three differences are the biquad with its cutoff 0.9%, 0.7% and 0.3% higher. Codes 0 and 15 hold one resistor of each branch for the whole period and do not switch, yet code 0 is 0.13 dB apart, so the difference does not come from the switching alone. At code 8 it is 0.065 dB, over the 0.05 dB of finding 6, which the model has to carry. The runs took 72, 114 and 73 s of CPU.
+The whole filter reads above its biquad at every code. In cutoff terms the three differences are the biquad with its cutoff 0.9%, 0.7% and 0.3% higher. Codes 0 and 15 hold one resistor of each branch for the whole period and do not switch, yet code 0 is 0.13 dB apart, so the difference does not come from the switching alone. At code 8 it is 0.065 dB, over the 0.05 dB of row 6 of the review, which the model has to carry. The runs took 72, 114 and 73 s of CPU.
