@@ -1,6 +1,6 @@
 # Corner records
 
-These records hold the filter of circuits/ (15 pF per side in each integrator, loop resistors near 21 kOhm effective at mid code) at points and settings that CI does not run. int2 is simulated as its schematic, since signoff/saltune.toml has no layout key for it. Every figure here comes from the schematic (transistor level with junction areas and estimated wire loads) and names the command and commit that made it. Runs write into build/records/, which is not kept.
+These records hold the filter of circuits/ (15 pF per side in each integrator, loop resistors near 21 kOhm effective at mid code) at points and settings that CI does not run. The runs were made at commits before int2's extraction went into the benches (commit 25a3b3f), so int2 is simulated as its schematic here. Every figure here comes from the schematic (transistor level with junction areas and estimated wire loads) and names the command and commit that made it. Runs write into build/records/, which is not kept.
 
 ## Noise
 
