@@ -4,7 +4,7 @@ from pathlib import Path
 import gdstk
 
 import passives
-from passives import LI, LICON, MET1, MET2, MET3, MET4, PSDM, TAP, cuts, label, place, rect, via
+from passives import LI, LICON, MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM, TAP, cuts, label, place, rect, via
 
 try:
     import amplifier
@@ -14,26 +14,45 @@ except ImportError:
 # FLOORPLAN
 # Capacitors lower left, amplifier lower right, resistor row and gates above;
 # the summing nodes run in the channel between capacitors and amplifier.
-HEIGHT = 218.0
-CAPS = (4.0, 14.0)  # guard's lower-left corner
-AMP = (178.0, 16.0)  # lower-left corner of the amplifier's 130 x 130 um place
+HEIGHT = 226.0
+CAPS = (8.0, 18.0)  # guard's lower-left corner
+AMP = (182.0, 20.0)  # lower-left corner of the amplifier's 130 x 130 um place
 AMP_SIZE = 130.0
-MARGIN = 4.0  # from the amplifier's right side to the cell's edge
-ROW = (58.0, 189.5)  # centre of the resistor row
-GATES = (135.5, 180.0)
-RAIL = 3.0  # vss rail width, bottom and top, met1 and met2
-VCM_X, VBN_X = 171.0, 174.0  # channel verticals, met3, 0.8 um wide
-VCM_TURN = 166.0  # vcm leaves the channel for the gates here
-E_X = {"1P": 112.0, "1N": 115.0, "2P": 118.0, "2N": 121.0}  # resistor ends down to the gates, met3
+MARGIN = 8.0  # from the amplifier's right side to the cell's edge
+ROW = (63.0, 193.5)  # centre of the resistor row
+GATES = (139.5, 184.0)
+RAIL = 3.0  # width of both rings and of the vdd rail, met1 and met2
+VDD_RING, VSS_RING = 0.0, 4.0  # inset of each ring from the cell's edge
+VCM_X, VBN_X = 175.0, 178.0  # channel verticals, met3, 0.8 um wide
+VCM_TURN = 170.0  # vcm leaves the channel for the gates here
+E_X = {"1P": 116.0, "1N": 119.0, "2P": 122.0, "2N": 125.0}  # resistor ends down to the gates, met3
 AMP_PINS = {"sp", "sm", "aop", "aon", "outp", "outn", "vcm", "vbn", "vdd", "vss"}
+VSS_TAB = 20.0  # left side of the vss tab to the bottom edge
 PHASE_X = {"p1": 57.8, "p1b": 59.0, "p2": 60.2, "p2b": 61.4}  # bundle risers to the top edge, gates' x
 
 
-def substrate_tie(cell, x0, y0, x1, y1):
+def tie(cell, x0, y0, x1, y1, implant):
     rect(cell, TAP, x0, y0, x1, y1)
-    rect(cell, PSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    rect(cell, implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
     cuts(cell, LICON, 0.17, 0.17, x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12)
     via(cell, x0, y0, x1, y1, LI, MET1)
+
+
+def ring(cell, inset, width, height, implant):
+    """A ring of met1 and met2, RAIL wide, with a tap strip along its middle."""
+    outer = (inset, inset, width - inset, height - inset)
+    inner = (inset + RAIL, inset + RAIL, width - inset - RAIL, height - inset - RAIL)
+    x0, y0, x1, y1 = outer
+    sides = [(x0, y0, x1, inner[1]), (x0, inner[3], x1, y1), (x0, y0, inner[0], y1), (inner[2], y0, x1, y1)]
+    for sx0, sy0, sx1, sy1 in sides:
+        rect(cell, MET1, sx0, sy0, sx1, sy1)
+        rect(cell, MET2, sx0, sy0, sx1, sy1)
+    for sx0, sy0, sx1, sy1 in sides[:2]:
+        via(cell, sx0 + RAIL, sy0 + 0.3, sx1 - RAIL, sy1 - 0.3, MET1, MET2)
+        tie(cell, sx0 + 1.0, sy0 + 1.0, sx1 - 1.0, sy1 - 1.0, implant)
+    for sx0, sy0, sx1, sy1 in sides[2:]:
+        via(cell, sx0 + 0.3, sy0 + RAIL, sx1 - 0.3, sy1 - RAIL, MET1, MET2)
+        tie(cell, sx0 + 1.0, sy0 + 2.0, sx1 - 1.0, sy1 - 2.0, implant)
 
 
 def amplifier_pins(wanted):
@@ -71,32 +90,46 @@ def build(with_amplifier=True):
         place(top, amp, *AMP)
     width = AMP[0] + (amp.bounding_box()[1][0] if amp is not None else AMP_SIZE) + MARGIN
 
-    # VSS RING AND SUBSTRATE TIES
-    for y0 in (0.0, HEIGHT - RAIL):
-        rect(top, MET1, 0, y0, width, y0 + RAIL)
-        via(top, 4.0, y0 + 0.3, width - 4.0, y0 + RAIL - 0.3, MET1, MET2)
-        substrate_tie(top, 4.0, y0 + 1.0, width - 4.0, y0 + 2.0)
-    for x0 in (0.0, width - RAIL):
-        rect(top, MET1, x0, 0, x0 + RAIL, HEIGHT)
-    label(top, "vss", MET1, 1.5, 1.5)
+    # RINGS
+    # vdd outside over an n-well tie, vss inside over a substrate tie; vss
+    # reaches the bottom edge on a met3 tab over the vdd ring.
+    rect(top, NWELL, 0, 0, width, RAIL)
+    rect(top, NWELL, 0, HEIGHT - RAIL, width, HEIGHT)
+    rect(top, NWELL, 0, 0, RAIL, HEIGHT)
+    rect(top, NWELL, width - RAIL, 0, width, HEIGHT)
+    ring(top, VDD_RING, width, HEIGHT, NSDM)
+    ring(top, VSS_RING, width, HEIGHT, PSDM)
+    inside = VSS_RING + RAIL  # inner edge of the vss ring
+    tab = (VSS_TAB, VSS_TAB + RAIL)
+    rect(top, MET3, tab[0], 0, tab[1], inside)
+    via(top, tab[0], VSS_RING + 0.3, tab[1], inside - 0.3, MET2, MET3)
+    label(top, "vss", MET3, sum(tab) / 2, 0.5)
 
-    # capacitor guard to the bottom rail
+    # capacitor guard to the bottom of the vss ring
     gx = CAPS[0]
-    rect(top, MET3, gx, 0.5, gx + 2.0, CAPS[1] + 2.0)
-    via(top, gx, 0.5, gx + 2.0, 2.5, MET2, MET3)
+    rect(top, MET3, gx, VSS_RING + 0.5, gx + 2.0, CAPS[1] + 2.0)
+    via(top, gx, VSS_RING + 0.5, gx + 2.0, inside - 0.5, MET2, MET3)
 
-    # resistor ring: left strap to the left rail, right strap to the top rail
+    # resistor ring: left strap to the left of the vss ring, right strap to its top
     rx, ry = ROW
     left, right = rp["vss"]
-    rect(top, MET1, 0, ry - 0.5, rx + left[0] + 0.165, ry + 0.5)
-    rect(top, MET1, rx + right[0] - 0.3, ry + right[2] - 0.5, rx + right[0] + 0.3, HEIGHT - 1.0)
+    rect(top, MET1, inside - 0.5, ry - 0.5, rx + left[0] + 0.165, ry + 0.5)
+    rect(top, MET1, rx + right[0] - 0.3, ry + right[2] - 0.5, rx + right[0] + 0.3, HEIGHT - inside + 0.5)
 
     # BRANCH INPUTS
+    # Both enter on met3 over the rings; ap drops to met2 inside the vss ring
+    # to pass under the an vertical.
     for name, offset in (("ap", 1.5), ("an", -1.5)):
         x, _ = rp[name]
-        rect(top, MET2, 0, ry + offset - 0.3, rx + x + 0.4, ry + offset + 0.3)
-        via(top, rx + x - 0.4, ry + offset - 0.3, rx + x + 0.4, ry + offset + 0.3, MET2, MET3)
-        label(top, name, MET2, 0.5, ry + offset)
+        y0, y1 = ry + offset - 0.3, ry + offset + 0.3
+        if name == "ap":
+            rect(top, MET3, 0, y0, inside + 1.1, y1)
+            via(top, inside + 0.3, y0, inside + 1.1, y1, MET2, MET3)
+            rect(top, MET2, inside + 0.3, y0, rx + x + 0.4, y1)
+            via(top, rx + x - 0.4, y0, rx + x + 0.4, y1, MET2, MET3)
+        else:
+            rect(top, MET3, 0, y0, rx + x + 0.4, y1)
+        label(top, name, MET3, 0.5, ry + offset)
 
     # RESISTOR ENDS TO THE GATES
     # A staircase: the lowest track turns down first, so no end crosses another.
@@ -120,8 +153,8 @@ def build(with_amplifier=True):
     shield_x = gxo - 2.8
     for y in gp["shields"]:
         via(top, shield_x, gyo + y - 0.3, shield_x + 0.8, gyo + y + 0.3, MET3, MET4)
-    rect(top, MET4, shield_x, gyo + gp["shields"][0] - 0.3, shield_x + 0.8, HEIGHT - 0.3)
-    via(top, shield_x, HEIGHT - RAIL + 0.3, shield_x + 0.8, HEIGHT - 0.3, MET2, MET4)
+    rect(top, MET4, shield_x, gyo + gp["shields"][0] - 0.3, shield_x + 0.8, HEIGHT - VSS_RING - 0.3)
+    via(top, shield_x, HEIGHT - inside + 0.3, shield_x + 0.8, HEIGHT - VSS_RING - 0.3, MET2, MET4)
 
     # SUMMING NODES
     # Both leave the gates on met4 and drop onto the capacitor spines.
@@ -136,16 +169,21 @@ def build(with_amplifier=True):
 
     # SUPPLIES OF THE GATES
     # vdd: the deep n-well's tap ring down to the vdd rail, which sits on the
-    # amplifier's top stripe (or on top of its empty place)
+    # amplifier's top stripe (or on top of its empty place) and crosses the
+    # vss ring on met3 to the vdd ring
     top_y = ap["vdd"][4] if amp is not None else AMP[1] + AMP_SIZE
     rail = (top_y, top_y + RAIL)
     x0, y0, x1, y1 = gp["vdd"]
     vdd_x = gxo + x1 - 4.0
     rect(top, MET2, vdd_x, rail[0], vdd_x + 1.0, gyo + y1)
     via(top, vdd_x, gyo + y0, vdd_x + 1.0, gyo + y1, MET1, MET2)
-    rect(top, MET2, AMP[0], rail[0], width, rail[1])
-    rect(top, MET1, AMP[0], rail[0], width - RAIL - 1.0, rail[1])
-    via(top, AMP[0] + 1.0, rail[0] + 0.3, width - RAIL - 2.0, rail[1] - 0.3, MET1, MET2)
+    end = width - inside - 1.0
+    rect(top, MET2, AMP[0], rail[0], end, rail[1])
+    rect(top, MET1, AMP[0], rail[0], end, rail[1])
+    via(top, AMP[0] + 1.0, rail[0] + 0.3, end - 2.0, rail[1] - 0.3, MET1, MET2)
+    via(top, end - 2.0, rail[0], end, rail[1], MET2, MET3)
+    rect(top, MET3, end - 2.0, rail[0], width - VDD_RING - 0.3, rail[1])
+    via(top, width - RAIL, rail[0], width - VDD_RING - 0.3, rail[1], MET2, MET3)
     label(top, "vdd", MET2, width - 0.5, sum(rail) / 2)
 
     # vcm: bottom edge, up the channel, over to the gates' right-hand join
@@ -160,7 +198,7 @@ def build(with_amplifier=True):
     # OUTPUTS
     # Collectors of the bottom plates run right on met2; each output drops to
     # the bottom edge on met3 and, with the amplifier in, rises to its pin.
-    drops = {"outp": 166.0, "outn": 168.5}
+    drops = {"outp": 170.0, "outn": 172.5}
     if amp is not None:
         drops = {net: (ap[net][1] + ap[net][3]) / 2 - 0.4 for net in ("outp", "outn")}
     for net, x in drops.items():
@@ -198,10 +236,10 @@ def wire_amplifier(top, ap, cp):
         rise(top, x, ap[net])
         label(top, net, MET3, x + 0.4, 0.5)
 
-    # vss stripe down to the bottom rail at both ends
+    # vss stripe down to the vss ring at both ends
     _, x0, y0, x1, y1 = ap["vss"]
     for x in (x0, x1 - 2.0):
-        rect(top, MET1, x, RAIL, x + 2.0, y1)
+        rect(top, MET1, x, VSS_RING + RAIL - 0.5, x + 2.0, y1)
 
     # bias and vcm from the channel
     for net, x in (("vbn", VBN_X), ("vcm", VCM_X)):
