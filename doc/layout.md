@@ -1,19 +1,19 @@
 # Layout of int2
 
-int2 is one gdstk cell, 302 x 218 um, drawn by layout/int2.py with its parts in layout/amplifier.py and layout/passives.py. `make layout` writes build/gds/int2.gds. Every device comes from Magic's own sky130 generators through layout/devices.py, which keeps the generated views under build/gds/devices. The plot in doc/int2_layout.png is made from the same GDS by `make layout-plot`. Places, sizes and distances below were read from the GDS and the generator's cells that `make layout` wrote at commit abe50a9.
+int2 is one gdstk cell, 310 x 226 um, drawn by layout/int2.py with its parts in layout/amplifier.py and layout/passives.py. `make layout` writes build/gds/int2.gds. Every device comes from Magic's own sky130 generators through layout/devices.py, which keeps the generated views under build/gds/devices. The plot in doc/int2_layout.png is made from the same GDS by `make layout-plot`. Places, sizes and distances below were read from the GDS and the generator's cells that `make layout` wrote at commit 5279916.
 
 ## Floorplan
 
 | Part | Cell | Place in int2 (um) | Size (um) |
 |---|---|---|---|
-| capacitor array | int2_capacitors | lower left, guard's corner at (4, 14) | 156.3 x 150.5 with its guard |
-| amplifier (op-amp and CMFB) | int2_amplifier | lower right, corner at (178, 16) | 120 x 105.85 |
-| branch resistors | int2_resistors | top left, centred at (58, 189.5) | 97.6 x 35.7 |
-| branch gates | int2_gates | top, between the resistors and the right side, x = 132.5 to 197.5, y = 169 to 213 | six columns at a 9.5 um pitch |
+| capacitor array | int2_capacitors | lower left, guard's corner at (8, 18) | 156.3 x 150.5 with its guard |
+| amplifier (op-amp and CMFB) | int2_amplifier | lower right, corner at (182, 20) | 120 x 105.85 |
+| branch resistors | int2_resistors | top left, centred at (63, 193.5) | 97.6 x 35.7 |
+| branch gates | int2_gates | top, between the resistors and the right side, x = 136.5 to 201.5, y = 173 to 217 | six columns at a 9.5 um pitch |
 
-A vss ring of met1, 3 um wide, runs round the whole cell. Along the top and bottom sides it also carries met2 and a row of substrate ties. The met3 guard of the capacitor array and the guard ring of the resistor row are tied to it. vdd is a rail of met1 and met2 on the amplifier's top stripe (y = 121.85 to 124.85), which leaves at the right edge, and the tap ring of the gates' deep n-well comes down to it on met2.
+Two rings of met1 and met2, each 3 um wide, run round the whole cell. The vdd ring lies along the edge over an n-well with an n-tap strip, and the vss ring lies 1 um inside it over a substrate tie strip, so the cell's contents start 8 um from the edge. The met3 guard of the capacitor array, the guard ring of the resistor row, the amplifier's bottom stripe and the shields of the phase bundle are tied to the vss ring. vdd reaches the amplifier through a rail of met1 and met2 on its top stripe (y = 125.85 to 128.85), which crosses the vss ring on met3 to the vdd ring at the right side. The tap ring of the gates' deep n-well comes down to this rail on met2. Every n-well of the amplifier is tied to vdd inside the amplifier (see Amplifier), the deep n-well's n-well ring goes to vdd through the rail, and only the PMOS n-well of the gates is tied to vcm. Every signal crosses the rings on met3 or met4.
 
-The top-plate spines of sm and sp run up the capacitor array's right side. Beyond them a 10 um channel (x = 168 to 178) holds the vcm and vbn verticals on met3 and the met2 legs from the spines to the amplifier's inputs. The bottom-plate collectors run right on met2 under the array. Each output is a met3 line from the bottom edge up into its amplifier pin, and picks up its collector on the way. aop and aon come down from the amplifier's pins to the bottom edge in the same way.
+The top-plate spines of sm and sp run up the capacitor array's right side. Beyond them a 10 um channel (x = 172 to 182) holds the vcm and vbn verticals on met3 and the met2 legs from the spines to the amplifier's inputs. The bottom-plate collectors run right on met2 under the array. Each output is a met3 line from the bottom edge up into its amplifier pin, and picks up its collector on the way. aop and aon come down from the amplifier's pins to the bottom edge in the same way.
 
 The summing nodes are kept short. sm and sp leave the gates' risers on met4 along the gates' lower edge (y = 169 to 171), 17 and 20 um to the spines, and reach the amplifier's inputs over 12 to 17 um of met2. The phase lines enter at the top edge on met4 and run on met3 across the six gate columns as a bundle between two vss shields, which are tied to the top rail. The bundle never crosses a summing node. The resistor ends run on met3 from the row's top tracks down to the gates' e-lines in a staircase, so that no end crosses another.
 
@@ -36,24 +36,24 @@ The generator clamps a MIM side to 30 um in its parameter check. The integrating
 
 ## Ports
 
-Every port is labelled on its metal in the top cell.
+Every port is labelled on its metal in the top cell, at the cell's edge.
 
 | Port | Layer | Edge | Position (um) |
 |---|---|---|---|
-| ap | met2 | left | y = 190.7 to 191.3 |
-| an | met2 | left | y = 187.7 to 188.3 |
-| p1 | met4 | top | x = 192.9 to 193.7 |
-| p1b | met4 | top | x = 194.1 to 194.9 |
-| p2 | met4 | top | x = 195.3 to 196.1 |
-| p2b | met4 | top | x = 196.5 to 197.3 |
-| vcm | met3 | bottom | x = 171.0 to 171.8 |
-| vbn | met3 | bottom | x = 174.0 to 174.8 |
-| outp | met3 | bottom | x = 193.6 to 194.4 |
-| aop | met3 | bottom | x = 213.6 to 214.4 |
-| aon | met3 | bottom | x = 261.6 to 262.4 |
-| outn | met3 | bottom | x = 281.6 to 282.4 |
-| vdd | met2 | right | y = 121.85 to 124.85 |
-| vss | met1 | all four | the 3 um ring |
+| ap | met3 | left | y = 194.7 to 195.3 |
+| an | met3 | left | y = 191.7 to 192.3 |
+| p1 | met4 | top | x = 196.9 to 197.7 |
+| p1b | met4 | top | x = 198.1 to 198.9 |
+| p2 | met4 | top | x = 199.3 to 200.1 |
+| p2b | met4 | top | x = 200.5 to 201.3 |
+| vcm | met3 | bottom | x = 175.0 to 175.8 |
+| vbn | met3 | bottom | x = 178.0 to 178.8 |
+| outp | met3 | bottom | x = 197.6 to 198.4 |
+| aop | met3 | bottom | x = 217.6 to 218.4 |
+| aon | met3 | bottom | x = 265.6 to 266.4 |
+| outn | met3 | bottom | x = 285.6 to 286.4 |
+| vdd | met1 and met2 | all four | the outer 3 um ring, labelled at the right edge at y = 127.35 |
+| vss | met3 | bottom | a 3 um tab from the inner ring, x = 20 to 23 |
 
 ## Amplifier
 
@@ -85,52 +85,53 @@ We checked the cell alone with a scratch configuration of kind analog (the cell,
 
 ## Sign-off results
 
-The whole cell was judged by `signoff run signoff/int2.toml -j 2 -v` at commit abe50a9, and the verdict was SIGNOFF PASS. The figures below come from that run, and every figure but the area is taken from the extracted layout.
+The whole cell was judged by `signoff run signoff/int2.toml -j 2 -v` at commit 5279916, and the verdict was SIGNOFF PASS. The figures below come from that run, and every figure but the area is taken from the extracted layout.
 
 | Check | Result |
 |---|---|
 | drc | no violation in the KLayout deck or in Magic's full rules |
 | lvs | 99 devices and 14 ports match |
-| pex | 2043 fF of wiring capacitance (capacitance only) |
-| area | int2.area_um2 = 65836 |
-| pm_int2 | 63.25 deg at ff_hot, the worst of three corners, against at least 55 |
+| pex | 2673 fF of wiring capacitance (capacitance only) |
+| area | int2.area_um2 = 70060 |
+| pm_int2 | 63.47 deg at ff_hot, the worst of three corners, against at least 55 |
 | faults | missing_r1n_via (tests/faults/missing_r1n_via.patch) caught by lvs:int2 |
 
 pm_int2 comes from the int2_loop bench, with int2 extracted and int1 as schematic. Each loop was read in both static phases, and the row takes the worst of the four margins:
 
 | Corner | Differential, p1 / p2 (deg) | Common mode, p1 / p2 (deg) | pm_int2 (deg) |
 |---|---|---|---|
-| tt | 74.33 / 73.54 | 69.73 / 69.22 | 69.22 |
-| ss_cold | 68.44 / 68.13 | 76.75 / 76.56 | 68.13 |
-| ff_hot | 68.59 / 67.52 | 64.19 / 63.25 | 63.25 |
+| tt | 74.65 / 73.87 | 69.92 / 69.43 | 69.43 |
+| ss_cold | 68.11 / 67.81 | 76.91 / 76.72 | 67.81 |
+| ff_hot | 69.19 / 68.11 | 64.40 / 63.47 | 63.47 |
 
-The largest extracted capacitances, summed by net pair from the netlist that the run wrote (build/signoff/int2/netlists/int2.spice), are:
+The same command at commit b2efbf5, before the rings, gave 69.43, 67.80 and 63.48 deg, so the rings leave the loop unchanged. These are not the 69.22, 68.13 and 63.25 deg that the first drawing gave at commit abe50a9, because the benches changed in between.
+
+The largest extracted capacitances, summed by net pair with `python layout/capacitance.py build/signoff/int2/netlists/int2.spice` from the netlist of the same run, are:
 
 | Nets | fF |
 |---|---|
-| vdd, vss | 254.5 |
-| outp, vss | 180.7 |
-| outn, vss | 178.0 |
-| vcm, vss | 103.7 |
-| vcm, vdd | 95.7 |
+| vdd, vss | 876.0 |
+| outp, vss | 181.2 |
+| outn, vss | 178.4 |
+| vcm, vss | 103.9 |
+| vcm, vdd | 96.3 |
 | outp, sm | 65.2 |
 | outn, sp | 63.6 |
 | sm, vss | 59.8 |
-| vbn, vss | 57.0 |
-| sp, vss | 45.8 |
-| aop, vss | 45.6 |
-| aon, vss | 45.4 |
+| vbn, vss | 57.1 |
+| sp, vss | 45.9 |
+| aop, vss | 45.9 |
+| aon, vss | 45.6 |
 | outn, outp | 37.4 |
 
-Most of the 180 fF from each output to vss should be the bottom plates' capacitance to the substrate, which is real (the tool notes give 19 fF for a lone 30 x 30 um unit). outp to sm and outn to sp (0.43% of the 15 pF) lie in parallel with the integrating capacitors, so the extracted integrator has that much more capacitance than the schematic. Each resistor end couples 13.6 to 13.8 fF into its summing node, and each phase line 0.8 to 2.4 fF.
+Most of vdd to vss is the junction of the n-well under the vdd ring and the coupling between the two rings, which only decouples the supply. Most of the 180 fF from each output to vss should be the bottom plates' capacitance to the substrate, which is real (the tool notes give 19 fF for a lone 30 x 30 um unit). outp to sm and outn to sp (0.43% of the 15 pF) lie in parallel with the integrating capacitors, so the extracted integrator has that much more capacitance than the schematic. Each resistor end couples 13.6 to 13.8 fF into its summing node. The phase lines couple 6.0 fF in all into each summing node (p1, p1b, p2 and p2b give 1.86, 1.16, 1.82 and 1.15 fF into sm, and 2.39, 1.54, 1.29 and 0.77 fF into sp).
 
 ## Departures from the plan
 
 We read the drawing against the plan's layout of int2 and the design review's findings 12 to 19. Findings 12, 14, 18 and 19 hold in the drawing and in int2's own run, finding 17 is carried by saltune_core's schematic, and finding 16 concerns the logic bench. The drawing departs from the rest as follows:
 
-- vdd has no ring. It is one rail of met1 and met2 on the amplifier's top stripe, and the vss ring carries met2 and substrate ties only along the top and bottom sides.
 - The capacitor array has no dummy units. A met3 guard surrounds it instead, which the plan allows.
-- sm and sp are not drawn alike. The extraction gives 59.8 fF from sm to vss and 45.8 fF from sp.
+- sm and sp are not drawn alike. The extraction gives 59.8 fF from sm to vss and 45.9 fF from sp.
 - The phase bundle crosses no summing node, but in every gate column the met4 gate drops run parallel to the summing-node riser, the NMOS drop 5.0 um from it over about 26 um and the PMOS drop 6.5 um from it over about 8 um.
-- The cell is 65836 um^2, 5% over the 250 x 250 um expected, and an area of about 100 x 90 um above the amplifier is left empty.
+- The cell is 70060 um^2, 12% over the 250 x 250 um expected, and an area of about 100 x 90 um above the amplifier is left empty.
 - The models configuration simulates int2's extraction in every bench from commit 25a3b3f on. The figures of pm_opamp, pm_cmfb and code_range with int2 extracted are in the README's table of results.
