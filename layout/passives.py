@@ -65,6 +65,13 @@ BUS = (GAP - 2.0) / 2  # bus offset in its gap
 # The outer buses serve one row or column of units and are half as wide, so
 # the net on three buses carries the same metal as the net on two.
 BUS_W = [1.0, 2.0, 2.0, 2.0, 1.0]
+# Row buses (met4, top plates): gap, net, bottom and top inside the gap. The
+# middle gap holds one bus of each net, so sm and sp have three buses each,
+# mirrored about the array's middle. A met4 line's capacitance is mostly
+# fringe, about the same a unit length at 1 or 2 um width, so the nets match
+# only when their bus lengths do.
+ROW_BUSES = [(0, "sm", 1.75, 2.75), (1, "sp", 1.25, 3.25), (2, "sm", 0.8, 1.8),
+             (2, "sp", 2.7, 3.7), (3, "sm", 1.25, 3.25), (4, "sp", 1.75, 2.75)]
 PITCH_X, PITCH_Y = PLATE_W + GAP, PLATE_H + GAP
 STRAP = (-1.235, -0.225)  # unit's met4 top-plate strap, x from its centre
 CORE_W, CORE_H = 4 * PITCH_X + GAP, 4 * PITCH_Y + GAP
@@ -72,6 +79,12 @@ CORE_W, CORE_H = 4 * PITCH_X + GAP, 4 * PITCH_Y + GAP
 
 def unit_centre(column, row):
     return GAP + column * PITCH_X + PLATE_W / 2, GAP + row * PITCH_Y + PLATE_H / 2
+
+
+def nearest(gap, bottom, row):
+    """True when a bus of the gap below or above the row is the one nearest the row."""
+    heights = [b0 for g, _, b0, _ in ROW_BUSES if g == gap]
+    return (gap == row and bottom == max(heights)) or (gap == row + 1 and bottom == min(heights))
 
 
 def capacitors():
@@ -96,11 +109,12 @@ def capacitors():
             side = -1 if left else 1
             rect(cell, MET3, cx + side * PLATE_W / 2, cy - PLATE_H / 2, cx + side * (PLATE_W + GAP) / 2, cy + PLATE_H / 2)
 
-            # top plate to the row bus below (even) or above
-            down = (row % 2 == 0) == (kind == "A")
+            # top plate to its net's bus in the gap below or above
+            net = "sm" if kind == "A" else "sp"
+            gap, y0, y1 = next((g, b0, b1) for g, n, b0, b1 in ROW_BUSES if n == net and nearest(g, b0, row))
             x0, x1 = cx + STRAP[0], cx + STRAP[1]
-            side = -1 if down else 1
-            rect(cell, MET4, x0, cy + side * 15.0, x1, cy + side * (PLATE_H + GAP) / 2)
+            end = oy + gap * PITCH_Y + (y1 if gap == row + 1 else y0)
+            rect(cell, MET4, x0, cy + (15.0 if gap == row + 1 else -15.0), x1, end)
 
     # column buses (met3, bottom plates): even ones outp, odd ones outn; they
     # leave through the bottom of the guard to collectors on met2
@@ -114,22 +128,21 @@ def capacitors():
     for net, y in collector.items():
         rect(cell, MET2, ox + BUS, y - 1.0, width + 2.0, y + 1.0)
 
-    # row buses (met4, top plates): even ones sm, odd ones sp, joined by two
-    # spines on the right; sp crosses the sm spine on met5
+    # row buses joined by two spines on the right; sp crosses the sm spine on met5
     sm_x, sp_x = width + 1.0, width + 6.0
-    for index, bus in enumerate(BUS_W):
-        y = oy + index * PITCH_Y + BUS
-        if index % 2 == 0:
-            low = y + (2.0 - bus) / 2
-            rect(cell, MET4, ox, low, sm_x + 2.0, low + bus)
+    for gap, net, y0, y1 in ROW_BUSES:
+        y0, y1 = oy + gap * PITCH_Y + y0, oy + gap * PITCH_Y + y1
+        if net == "sm":
+            rect(cell, MET4, ox, y0, sm_x + 2.0, y1)
         else:
-            rect(cell, MET4, ox, y, sm_x - 1.0, y + 2.0)
-            via(cell, sm_x - 2.6, y + 0.2, sm_x - 1.0, y + 1.8, MET4, MET5)
-            rect(cell, MET5, sm_x - 2.6, y + 0.2, sp_x + 1.8, y + 1.8)
-            via(cell, sp_x + 0.2, y + 0.2, sp_x + 1.8, y + 1.8, MET4, MET5)
+            middle = (y0 + y1) / 2
+            rect(cell, MET4, ox, y0, sm_x - 1.0, y1)
+            via(cell, sm_x - 2.6, middle - 0.8, sm_x - 1.0, middle + 0.8, MET4, MET5)
+            rect(cell, MET5, sm_x - 2.6, middle - 0.8, sp_x + 1.8, middle + 0.8)
+            via(cell, sp_x + 0.2, middle - 0.8, sp_x + 1.8, middle + 0.8, MET4, MET5)
     top = oy + CORE_H
-    rect(cell, MET4, sm_x, oy + BUS, sm_x + 2.0, top)
-    rect(cell, MET4, sp_x, oy + PITCH_Y + BUS, sp_x + 2.0, top)
+    rect(cell, MET4, sm_x, oy + ROW_BUSES[0][2], sm_x + 2.0, top)
+    rect(cell, MET4, sp_x, oy + PITCH_Y + ROW_BUSES[1][2], sp_x + 2.0, top)
 
     # guard ring; its bottom side is cut where the column buses leave and
     # joined again on met2
