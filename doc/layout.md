@@ -1,6 +1,6 @@
 # Layout of int2
 
-int2 is one gdstk cell, 310 x 226 um, drawn by layout/int2.py with its parts in layout/amplifier.py and layout/passives.py. `make layout` writes build/gds/int2.gds. Every device comes from Magic's own sky130 generators through layout/devices.py, which keeps the generated views under build/gds/devices. The plot in doc/int2_layout.png is made from the same GDS by `make layout-plot`. Places, sizes and distances below were read from the GDS and the generator's cells that `make layout` wrote at commit 5279916.
+int2 is one gdstk cell, 310 x 226 um, drawn by layout/int2.py with its parts in layout/amplifier.py and layout/passives.py. `make layout` writes build/gds/int2.gds. Every device comes from Magic's own sky130 generators through layout/devices.py, which keeps the generated views under build/gds/devices. The plot in doc/int2_layout.png is made from the same GDS by `make layout-plot`. Places, sizes and distances below were read from the GDS and the generator's cells that `make layout` wrote at commit 4db7ca8.
 
 ## Floorplan
 
@@ -21,7 +21,7 @@ The summing nodes are kept short. sm and sp leave the gates' risers on met4 alon
 
 | Group | As drawn |
 |---|---|
-| integrating capacitors | The 16 units of XCP (A) and XCN (B), each 30.6 x 30.6 um, in one 4 x 4 array with rows ABBA, BAAB, BAAB, ABBA from the bottom. Both centroids lie at the array's centre. There are no dummy units. A met3 guard at vss surrounds the array, and each capacitor meets it on eight unit sides (A at the four corners, B along the edges). Bottom plates go to met3 column buses (outp and outn in turn) and top plates to met4 row buses (sm and sp in turn). The outer buses serve one row or column and are 1 um wide against 2 um inside, so each net carries the same bus metal. |
+| integrating capacitors | The 16 units of XCP (A) and XCN (B), each 30.6 x 30.6 um, in one 4 x 4 array with rows ABBA, BAAB, BAAB, ABBA from the bottom. Both centroids lie at the array's centre. There are no dummy units. A met3 guard at vss surrounds the array, and each capacitor meets it on eight unit sides (A at the four corners, B along the edges). Bottom plates go to met3 column buses (outp and outn in turn), and the outer column buses serve one column and are 1 um wide against 2 um inside. Top plates go to met4 row buses, which are sm, sp, sm and sp, sp, sm, sp from the bottom, with two 1 um buses in the middle gap. Each summing node thus has three buses, mirrored about the array's middle, and each unit's strap goes to the nearest bus of its own net. |
 | branch resistors | 29 bars of res_high_po, 2.85 x 30 um, from one generator array in one guard ring, all in the same orientation with their heads in line. The 26 units sit at positions -14 to 14 with a dummy at each end and one in the centre, shorted to the ring. R1P is at +-5 and +-13, R1N at +-7 and +-12, and R2P and R2N (nine each) are mirror images, so all four centroids lie exactly on the centre bar. |
 | input pair | Four fingers a side as A A B B B B A A, in common centroid, with a tail-shorted dummy at each end (see Amplifier). |
 | error pair | Two fingers a side as A B B A between dummies. |
@@ -85,13 +85,13 @@ We checked the cell alone with a scratch configuration of kind analog (the cell,
 
 ## Sign-off results
 
-The whole cell was judged by `signoff run signoff/int2.toml -j 2 -v` at commit 5279916, and the verdict was SIGNOFF PASS. The figures below come from that run, and every figure but the area is taken from the extracted layout.
+The whole cell was judged by `signoff run signoff/int2.toml -j 2` at commit 4db7ca8, and the verdict was SIGNOFF PASS. The figures below come from that run, and every figure but the area is taken from the extracted layout.
 
 | Check | Result |
 |---|---|
 | drc | no violation in the KLayout deck or in Magic's full rules |
 | lvs | 99 devices and 14 ports match |
-| pex | 2673 fF of wiring capacitance (capacitance only) |
+| pex | 2689 fF of wiring capacitance (capacitance only) |
 | area | int2.area_um2 = 70060 |
 | pm_int2 | 63.47 deg at ff_hot, the worst of three corners, against at least 55 |
 | faults | missing_r1n_via (tests/faults/missing_r1n_via.patch) caught by lvs:int2 |
@@ -100,11 +100,11 @@ pm_int2 comes from the int2_loop bench, with int2 extracted and int1 as schemati
 
 | Corner | Differential, p1 / p2 (deg) | Common mode, p1 / p2 (deg) | pm_int2 (deg) |
 |---|---|---|---|
-| tt | 74.65 / 73.87 | 69.92 / 69.43 | 69.43 |
-| ss_cold | 68.11 / 67.81 | 76.91 / 76.72 | 67.81 |
-| ff_hot | 69.19 / 68.11 | 64.40 / 63.47 | 63.47 |
+| tt | 74.63 / 73.84 | 69.92 / 69.42 | 69.42 |
+| ss_cold | 68.26 / 67.96 | 76.91 / 76.71 | 67.96 |
+| ff_hot | 69.07 / 68.00 | 64.40 / 63.47 | 63.47 |
 
-The same command at commit b2efbf5, before the rings, gave 69.43, 67.80 and 63.48 deg, so the rings leave the loop unchanged. These are not the 69.22, 68.13 and 63.25 deg that the first drawing gave at commit abe50a9, because the benches changed in between.
+The same command gave pm_int2 of 69.43, 67.80 and 63.48 deg (tt, ss_cold, ff_hot) at commit b2efbf5, before the rings, and 69.43, 67.81 and 63.47 deg at commit 5279916, with the rings. Those figures are not the 69.22, 68.13 and 63.25 deg that the first drawing gave at commit abe50a9, because the benches changed in between.
 
 The largest extracted capacitances, summed by net pair with `python layout/capacitance.py build/signoff/int2/netlists/int2.spice` from the netlist of the same run, are:
 
@@ -115,23 +115,23 @@ The largest extracted capacitances, summed by net pair with `python layout/capac
 | outn, vss | 178.4 |
 | vcm, vss | 103.9 |
 | vcm, vdd | 96.3 |
-| outp, sm | 65.2 |
-| outn, sp | 63.6 |
-| sm, vss | 59.8 |
+| outp, sm | 66.6 |
+| outn, sp | 64.1 |
 | vbn, vss | 57.1 |
-| sp, vss | 45.9 |
+| sp, vss | 53.7 |
+| sm, vss | 53.4 |
 | aop, vss | 45.9 |
 | aon, vss | 45.6 |
 | outn, outp | 37.4 |
+| sm, sp | 19.2 |
 
-Most of vdd to vss is the junction of the n-well under the vdd ring and the coupling between the two rings, which only decouples the supply. Most of the 180 fF from each output to vss should be the bottom plates' capacitance to the substrate, which is real (the tool notes give 19 fF for a lone 30 x 30 um unit). outp to sm and outn to sp (0.43% of the 15 pF) lie in parallel with the integrating capacitors, so the extracted integrator has that much more capacitance than the schematic. Each resistor end couples 13.6 to 13.8 fF into its summing node. The phase lines couple 6.0 fF in all into each summing node (p1, p1b, p2 and p2b give 1.86, 1.16, 1.82 and 1.15 fF into sm, and 2.39, 1.54, 1.29 and 0.77 fF into sp).
+Most of vdd to vss is the junction of the n-well under the vdd ring and the coupling between the two rings, which only decouples the supply. Most of the 180 fF from each output to vss should be the bottom plates' capacitance to the substrate, which is real (the tool notes give 19 fF for a lone 30 x 30 um unit). outp to sm and outn to sp (0.44% of the 15 pF) lie in parallel with the integrating capacitors, so the extracted integrator has that much more capacitance than the schematic. sm and sp see 53.4 and 53.7 fF to vss, and 198.4 and 196.2 fF in all. Before the middle gap held a bus of each net, at commit 5279916, they saw 59.8 and 45.9 fF to vss (see doc/failures/int2-summing-node-mismatch.md). The two buses side by side in the middle gap raised sm to sp from 8.4 to 19.2 fF, which loads only the differential mode and is 0.13% of the integrating capacitance. Each resistor end couples 13.6 to 13.8 fF into its summing node. The phase lines couple 6.0 fF in all into each summing node (p1, p1b, p2 and p2b give 1.86, 1.16, 1.82 and 1.15 fF into sm, and 2.39, 1.54, 1.29 and 0.77 fF into sp).
 
 ## Departures from the plan
 
 We read the drawing against the plan's layout of int2 and the design review's findings 12 to 19. Findings 12, 14, 18 and 19 hold in the drawing and in int2's own run, finding 17 is carried by saltune_core's schematic, and finding 16 concerns the logic bench. The drawing departs from the rest as follows:
 
 - The capacitor array has no dummy units. A met3 guard surrounds it instead, which the plan allows.
-- sm and sp are not drawn alike. The extraction gives 59.8 fF from sm to vss and 45.9 fF from sp.
 - The phase bundle crosses no summing node, but in every gate column the met4 gate drops run parallel to the summing-node riser, the NMOS drop 5.0 um from it over about 26 um and the PMOS drop 6.5 um from it over about 8 um.
 - The cell is 70060 um^2, 12% over the 250 x 250 um expected, and an area of about 100 x 90 um above the amplifier is left empty.
 - The models configuration simulates int2's extraction in every bench from commit 25a3b3f on. The figures of pm_opamp, pm_cmfb and code_range with int2 extracted are in the README's table of results.
