@@ -245,6 +245,7 @@ PMOS_Y = 19.0
 N_B, N_VCM, N_A = (-7.4, -6.8), (-6.6, -6.0), (6.8, 7.4)  # met2, met1, met2
 P_A, P_VCM, P_B = (12.0, 12.6), (12.4, 13.0), (25.6, 26.2)  # met2, met1, met2
 RISER, N_DROP, P_DROP = (2.5, 3.3), (-3.3, -2.5), (-4.8, -4.0)  # met4, x from the column's centre
+SHIELD = (-0.4, 0.4)  # met4, vss
 COLUMN = (-5.5, 4.0)  # x extent, so columns abut at a 9.5 um pitch
 E_LINES = {"e1p": 8.6, "e1n": 9.8, "e2p": 11.0, "e2n": 12.2}  # met3
 PHASES = {"p1": 28.1, "p1b": 29.3, "p2": 30.5, "p2b": 31.7}  # met3
@@ -321,6 +322,11 @@ def column(name, nmos, pmos, nmos_phase, pmos_phase, b_line=None):
         y = PHASES[phase]
         rect(cell, MET4, x0, y0 - 0.45, x1, y + 0.3)
         via(cell, x0, y - 0.3, x1, y + 0.3, MET3, MET4)
+
+    # vss shield between the drops and the riser, down from the bundle's shields
+    rect(cell, MET4, SHIELD[0], -1.0, SHIELD[1], SHIELDS[1] + 0.3)
+    for y in SHIELDS:
+        via(cell, SHIELD[0], y - 0.3, SHIELD[1], y + 0.3, MET3, MET4)
     return cell
 
 
