@@ -1,6 +1,6 @@
 # Layout of int2
 
-int2 is one gdstk cell, 310 x 226 um, drawn by layout/int2.py with its parts in layout/amplifier.py and layout/passives.py. `make layout` writes build/gds/int2.gds. Every device comes from Magic's own sky130 generators through layout/devices.py, which keeps the generated views under build/gds/devices. The plot in doc/int2_layout.png is made from the same GDS by `make layout-plot`. Places, sizes and distances below were read from the GDS and the generator's cells that `make layout` wrote at commit 4db7ca8.
+int2 is one gdstk cell, 310 x 226 um, drawn by layout/int2.py with its parts in layout/amplifier.py and layout/passives.py. `make layout` writes build/gds/int2.gds. Every device comes from Magic's own sky130 generators through layout/devices.py, which keeps the generated views under build/gds/devices. The plot in doc/int2_layout.png is made from the same GDS by `make layout-plot`. Places, sizes and distances below were read from the GDS and the generator's cells that `make layout` wrote at commit 849ced6.
 
 ## Floorplan
 
@@ -15,7 +15,7 @@ Two rings of met1 and met2, each 3 um wide, run round the whole cell. The vdd ri
 
 The top-plate spines of sm and sp run up the capacitor array's right side. Beyond them a 10 um channel (x = 172 to 182) holds the vcm and vbn verticals on met3 and the met2 legs from the spines to the amplifier's inputs. The bottom-plate collectors run right on met2 under the array. Each output is a met3 line from the bottom edge up into its amplifier pin, and picks up its collector on the way. aop and aon come down from the amplifier's pins to the bottom edge in the same way.
 
-The summing nodes are kept short. sm and sp leave the gates' risers on met4 along the gates' lower edge (y = 169 to 171), 17 and 20 um to the spines, and reach the amplifier's inputs over 12 to 17 um of met2. The phase lines enter at the top edge on met4 and run on met3 across the six gate columns as a bundle between two vss shields, which are tied to the top rail. The bundle never crosses a summing node. The resistor ends run on met3 from the row's top tracks down to the gates' e-lines in a staircase, so that no end crosses another.
+The summing nodes are kept short. sm and sp leave the gates' risers on met4 along the gates' lower edge (y = 169 to 171), 17 and 20 um to the spines, and reach the amplifier's inputs over 12 to 17 um of met2. The phase lines enter at the top edge on met4 and run on met3 across the six gate columns as a bundle between two vss shields, which are tied to the top rail. The bundle never crosses a summing node. In each gate column the met4 drops from the bundle to the two gates and the met4 riser of the summing node run side by side, so a 0.8 um met4 shield at vss runs down the column's centre line between them, tied to both shields of the bundle. The phase lines meet a summing node elsewhere only where a drop crosses the PMOS b-bar (met2) at a right angle. The resistor ends run on met3 from the row's top tracks down to the gates' e-lines in a staircase, so that no end crosses another.
 
 ## Matching
 
@@ -85,13 +85,13 @@ We checked the cell alone with a scratch configuration of kind analog (the cell,
 
 ## Sign-off results
 
-The whole cell was judged by `signoff run signoff/int2.toml -j 2` at commit 4db7ca8, and the verdict was SIGNOFF PASS. The figures below come from that run, and every figure but the area is taken from the extracted layout.
+The whole cell was judged by `signoff run signoff/int2.toml -j 2` at commit 849ced6, and the verdict was SIGNOFF PASS. The figures below come from that run, and every figure but the area is taken from the extracted layout.
 
 | Check | Result |
 |---|---|
 | drc | no violation in the KLayout deck or in Magic's full rules |
 | lvs | 99 devices and 14 ports match |
-| pex | 2689 fF of wiring capacitance (capacitance only) |
+| pex | 2708 fF of wiring capacitance (capacitance only) |
 | area | int2.area_um2 = 70060 |
 | pm_int2 | 63.47 deg at ff_hot, the worst of three corners, against at least 55 |
 | faults | missing_r1n_via (tests/faults/missing_r1n_via.patch) caught by lvs:int2 |
@@ -100,38 +100,55 @@ pm_int2 comes from the int2_loop bench, with int2 extracted and int1 as schemati
 
 | Corner | Differential, p1 / p2 (deg) | Common mode, p1 / p2 (deg) | pm_int2 (deg) |
 |---|---|---|---|
-| tt | 74.63 / 73.84 | 69.92 / 69.42 | 69.42 |
-| ss_cold | 68.26 / 67.96 | 76.91 / 76.71 | 67.96 |
-| ff_hot | 69.07 / 68.00 | 64.40 / 63.47 | 63.47 |
+| tt | 74.63 / 73.84 | 69.91 / 69.42 | 69.42 |
+| ss_cold | 68.28 / 67.98 | 76.90 / 76.71 | 67.98 |
+| ff_hot | 69.06 / 67.99 | 64.40 / 63.47 | 63.47 |
 
-The same command gave pm_int2 of 69.43, 67.80 and 63.48 deg (tt, ss_cold, ff_hot) at commit b2efbf5, before the rings, and 69.43, 67.81 and 63.47 deg at commit 5279916, with the rings. Those figures are not the 69.22, 68.13 and 63.25 deg that the first drawing gave at commit abe50a9, because the benches changed in between.
+The same command gave pm_int2 at tt, ss_cold and ff_hot as follows while the departures were closed:
+
+| Commit | Change | pm_int2 (deg) |
+|---|---|---|
+| b2efbf5 | before | 69.43 / 67.80 / 63.48 |
+| 5279916 | vdd and vss rings | 69.43 / 67.81 / 63.47 |
+| 4db7ca8 | three row buses for each summing node | 69.42 / 67.96 / 63.47 |
+| 849ced6 | shields between phase drops and risers | 69.42 / 67.98 / 63.47 |
+
+The figures of b2efbf5 are not the 69.22, 68.13 and 63.25 deg that the first drawing gave at commit abe50a9, because the benches changed in between.
 
 The largest extracted capacitances, summed by net pair with `python layout/capacitance.py build/signoff/int2/netlists/int2.spice` from the netlist of the same run, are:
 
 | Nets | fF |
 |---|---|
-| vdd, vss | 876.0 |
+| vdd, vss | 876.2 |
 | outp, vss | 181.2 |
 | outn, vss | 178.4 |
-| vcm, vss | 103.9 |
+| vcm, vss | 106.0 |
 | vcm, vdd | 96.3 |
 | outp, sm | 66.6 |
 | outn, sp | 64.1 |
 | vbn, vss | 57.1 |
-| sp, vss | 53.7 |
-| sm, vss | 53.4 |
+| sp, vss | 56.2 |
+| sm, vss | 55.8 |
 | aop, vss | 45.9 |
 | aon, vss | 45.6 |
 | outn, outp | 37.4 |
 | sm, sp | 19.2 |
 
-Most of vdd to vss is the junction of the n-well under the vdd ring and the coupling between the two rings, which only decouples the supply. Most of the 180 fF from each output to vss should be the bottom plates' capacitance to the substrate, which is real (the tool notes give 19 fF for a lone 30 x 30 um unit). outp to sm and outn to sp (0.44% of the 15 pF) lie in parallel with the integrating capacitors, so the extracted integrator has that much more capacitance than the schematic. sm and sp see 53.4 and 53.7 fF to vss, and 198.4 and 196.2 fF in all. Before the middle gap held a bus of each net, at commit 5279916, they saw 59.8 and 45.9 fF to vss (see doc/failures/int2-summing-node-mismatch.md). The two buses side by side in the middle gap raised sm to sp from 8.4 to 19.2 fF, which loads only the differential mode and is 0.13% of the integrating capacitance. Each resistor end couples 13.6 to 13.8 fF into its summing node. The phase lines couple 6.0 fF in all into each summing node (p1, p1b, p2 and p2b give 1.86, 1.16, 1.82 and 1.15 fF into sm, and 2.39, 1.54, 1.29 and 0.77 fF into sp).
+Most of vdd to vss is the junction of the n-well under the vdd ring and the coupling between the two rings, which only decouples the supply. Most of the 180 fF from each output to vss should be the bottom plates' capacitance to the substrate, which is real (the tool notes give 19 fF for a lone 30 x 30 um unit). outp to sm and outn to sp (0.44% of the 15 pF) lie in parallel with the integrating capacitors, so the extracted integrator has that much more capacitance than the schematic. sm and sp see 55.8 and 56.2 fF to vss, and 199.5 and 197.2 fF in all. Before the middle gap held a bus of each net, at commit 5279916, they saw 59.8 and 45.9 fF to vss (see doc/failures/int2-summing-node-mismatch.md). The two buses side by side in the middle gap raised sm to sp from 8.4 to 19.2 fF, which loads only the differential mode and is 0.13% of the integrating capacitance. Each resistor end couples 13.6 to 13.8 fF into its summing node. The phase lines couple 4.9 fF in all into each summing node:
+
+| Phase line | into sm (fF) | into sp (fF) |
+|---|---|---|
+| p1 | 1.36 | 1.88 |
+| p1b | 1.12 | 1.50 |
+| p2 | 1.31 | 0.79 |
+| p2b | 1.11 | 0.73 |
+
+Before the column shields, at commit 4db7ca8, the four lines gave 1.86, 1.16, 1.82 and 1.15 fF into sm and 2.39, 1.54, 1.29 and 0.77 fF into sp, 6.0 fF on each node. The shields took the side-by-side part, and the shields themselves add about 2.4 fF from each summing node to vss.
 
 ## Departures from the plan
 
 We read the drawing against the plan's layout of int2 and the design review's findings 12 to 19. Findings 12, 14, 18 and 19 hold in the drawing and in int2's own run, finding 17 is carried by saltune_core's schematic, and finding 16 concerns the logic bench. The drawing departs from the rest as follows:
 
 - The capacitor array has no dummy units. A met3 guard surrounds it instead, which the plan allows.
-- The phase bundle crosses no summing node, but in every gate column the met4 gate drops run parallel to the summing-node riser, the NMOS drop 5.0 um from it over about 26 um and the PMOS drop 6.5 um from it over about 8 um.
 - The cell is 70060 um^2, 12% over the 250 x 250 um expected, and an area of about 100 x 90 um above the amplifier is left empty.
 - The models configuration simulates int2's extraction in every bench from commit 25a3b3f on. The figures of pm_opamp, pm_cmfb and code_range with int2 extracted are in the README's table of results.

@@ -7,4 +7,4 @@ In every gate column of int2 the met4 drops from the phase bundle to the gates r
 The drops and the riser both had to run the height of the column on met4, and nothing lay between them.
 
 ## Fix
-Each column has a 0.8 um met4 shield on its centre line, between the drops and the riser, from just below the NMOS gate up to the bundle's top shield. It is tied to both vss shields of the bundle through via3. The phase lines now meet the summing nodes only where they cross at right angles and inside the devices, and the same command at commit cb1e9f4 gave 4.9 fF from the phase lines into each summing node.
+Each column has a 0.8 um met4 shield on its centre line, between the drops and the riser, from just below the NMOS gate up to the bundle's top shield. It is tied to both vss shields of the bundle through via3. The phase lines now meet the summing nodes only where they cross at right angles and inside the devices, and the same command at commit 849ced6 gave 4.9 fF from the phase lines into each summing node.
