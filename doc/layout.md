@@ -15,7 +15,7 @@ Two rings of met1 and met2, each 3 um wide, run round the whole cell. The vdd ri
 
 The top-plate spines of sm and sp run up the capacitor array's right side. Beyond them a 10 um channel (x = 172 to 182) holds the vcm and vbn verticals on met3 and the met2 legs from the spines to the amplifier's inputs. The bottom-plate collectors run right on met2 under the array. Each output is a met3 line from the bottom edge up into its amplifier pin, and picks up its collector on the way. aop and aon come down from the amplifier's pins to the bottom edge in the same way.
 
-The summing nodes are kept short. sm and sp leave the gates' risers on met4 along the gates' lower edge (y = 169 to 171), 17 and 20 um to the spines, and reach the amplifier's inputs over 12 to 17 um of met2. The phase lines enter at the top edge on met4 and run on met3 across the six gate columns as a bundle between two vss shields, which are tied to the top rail. The bundle never crosses a summing node. In each gate column the met4 drops from the bundle to the two gates and the met4 riser of the summing node run side by side, so a 0.8 um met4 shield at vss runs down the column's centre line between them, tied to both shields of the bundle. The phase lines meet a summing node elsewhere only where a drop crosses the PMOS b-bar (met2) at a right angle. The resistor ends run on met3 from the row's top tracks down to the gates' e-lines in a staircase, so that no end crosses another.
+The summing nodes are kept short. sm and sp leave the gates' risers on met4 along the gates' lower edge (y = 173 to 175), 17 and 20 um to the spines, and reach the amplifier's inputs over 12 to 17 um of met2. The phase lines enter at the top edge on met4 and run on met3 across the six gate columns as a bundle between two vss shields, which are tied to the top of the vss ring. The bundle never crosses a summing node. In each gate column the met4 drops from the bundle to the two gates and the met4 riser of the summing node run side by side, so a 0.8 um met4 shield at vss runs down the column's centre line between them, tied to both shields of the bundle. The phase lines meet a summing node elsewhere only where a drop crosses the PMOS b-bar (met2) at a right angle. The resistor ends run on met3 from the row's top tracks down to the gates' e-lines in a staircase, so that no end crosses another.
 
 ## Matching
 
