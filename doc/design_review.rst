@@ -148,8 +148,10 @@ row says otherwise, and the README's table names the run that made them.
        unit.
      - degrades LVS and range_low
      - layout/passives.py calls the generator's draw procedure directly,
-       past the parameter check that clamps, so the unit is 30.6 um.
-     - signoff/int2.toml lvs (units matched at 30.6 um); code_range with
+       past the parameter check that clamps. The unit is now 30.46 um, which
+       centres the code range between range_low and range_high with int2
+       extracted, and is still beyond the clamp.
+     - signoff/int2.toml lvs (units matched at 30.46 um); code_range with
        int2 extracted.
    * - 16
      - The logic bench has no corner and benches share no results, so a

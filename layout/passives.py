@@ -59,7 +59,10 @@ def place(cell, child, x, y, rotation=0, x_reflection=False):
 # Both cint arrays in one 4 x 4 array. A units are XCP (top sm, bottom outp),
 # B units XCN (top sp, bottom outn); both centroids sit at the array's centre.
 PATTERN = ["ABBA", "BAAB", "BAAB", "ABBA"]  # rows from the bottom
-PLATE_W, PLATE_H = 32.46, 31.0  # unit's met3 bottom plate
+UNIT = 30.46  # cint unit, W = L as in circuits/cint.spice
+# Places are kept on the grid of a 30.6 um unit, whose met3 bottom plate is
+# 32.46 x 31.0 um, so the plates sit 0.14 um apart further than that.
+PLATE_W, PLATE_H = 32.46, 31.0
 GAP = 4.5  # between plates: one 2 um bus, 1.45 um from the next unrelated capm (capm.11)
 BUS = (GAP - 2.0) / 2  # bus offset in its gap
 # The outer buses serve one row or column of units and are half as wide, so
@@ -92,8 +95,8 @@ def capacitors():
     # A 1 um met4 strap on the top plate in place of full cover: with met4 over
     # the whole plate, Magic's extraction adds met4-to-met3 overlap in parallel.
     # The generator's 30 um limit sits in its parameter check, which this call
-    # does not pass through, so the unit comes out at 30.6 um.
-    unit, _ = devices.draw("cint_unit", "sky130_fd_pr__cap_mim_m3_1", w=30.6, l=30.6,
+    # does not pass through, so the unit keeps its 30.46 um.
+    unit, _ = devices.draw("cint_unit", "sky130_fd_pr__cap_mim_m3_1", w=UNIT, l=UNIT,
                            ccov=1, top_metal_width=1.0)
     cell = gdstk.Cell("int2_capacitors")
     guard = 2.0
@@ -107,7 +110,8 @@ def capacitors():
             # bottom plate to the column bus on the left (even) or right side
             left = (column % 2 == 0) == (kind == "A")
             side = -1 if left else 1
-            rect(cell, MET3, cx + side * PLATE_W / 2, cy - PLATE_H / 2, cx + side * (PLATE_W + GAP) / 2, cy + PLATE_H / 2)
+            rect(cell, MET3, cx + side * (PLATE_W / 2 - 0.5), cy - PLATE_H / 2, cx + side * (PLATE_W + GAP) / 2,
+                 cy + PLATE_H / 2)
 
             # top plate to its net's bus in the gap below or above
             net = "sm" if kind == "A" else "sp"
