@@ -81,26 +81,40 @@ The two plots are made by `make plots` (saltune/plots.py) from that whole run an
 
 ## Running it
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Yosys with read_slang, Python 3.11 with venv, the sky130A kit under `$PDK_ROOT` and the sign-off command `signoff`, which judges every row against the locked limits. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending.
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Yosys with read_slang, Magic, Netgen and KLayout, Python 3.11 with venv (gdstk comes into the venv), the sky130A kit under `$PDK_ROOT` and the sign-off command `signoff`, which judges every row against the locked limits. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 Main job, the whole filter at typical (trimmed cutoff, gain at 500 kHz against 100 kHz, HD3, and the plot of the sine test):
 
     make sim
 
-Tests (pytest on the Python package and the RTL testbench, then `signoff run` on each configuration in signoff/):
+Tests (pytest on the Python package and the RTL testbench, then int2's layout and `signoff run` on each configuration in signoff/):
 
     make test
 
-Other targets: `make gmid` writes the gm/ID tables under build/gmid, `make sizing` prints the sizing report that the SPICE sizes quote, `make logic` builds the generator for d_cosim and its gate-level netlist.
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make gmid` | gm/ID tables under build/gmid |
+| `make sizing` | the sizing report that the SPICE sizes quote |
+| `make logic` | the generator for d_cosim and its gate-level netlist |
+| `make layout` | build/gds/int2.gds from layout/int2.py |
+| `make layout-plot` | doc/int2_layout.png from that GDS |
+| `make levels` | ramp-slope cutoffs against the level at the three corners and the code table derived from them (doc/level_table.md), outside CI |
+| `make crossings` | each block's shortest bench and the code range at the crossings of the ranges (doc/crossings.md), outside CI |
+
+benches/records.toml holds the other runs outside CI that doc/corners.md, doc/mismatch.md and doc/int1_output.md record.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one block a file: bias, vcm_ref, ota, cmfb, tgate, cint, sw2r, nonoverlap, int1, int2, saltune_core |
+| layout/ | int2's gdstk script: top cell, amplifier, capacitor array, branch resistors and gates, kit devices from Magic's generators, the plot |
 | rtl/ | duty_gen.sv and its Icarus testbench |
 | logic/ | Yosys script and make rules for the generator |
 | saltune/ | gm/ID tables, sizing, worst-slope function, measurements, trim, level table, the command benches |
-| benches/ | the plain noise deck and block benches |
-| signoff/ | the configuration, the locked limits' copy and the pending list |
-| doc/ | review table, design failure notes, plots |
+| benches/ | the plain noise deck, block benches, and the configurations of the runs outside CI |
+| signoff/ | the two configurations (saltune and int2), the locked limits' copies and the pending list |
+| tests/ | pytest tests, cases and the planted faults |
+| doc/ | review table, layout, corner and crossing records, design failure notes, plots |

@@ -21,7 +21,7 @@ The summing nodes are kept short. sm and sp leave the gates' risers on met4 alon
 
 | Group | As drawn |
 |---|---|
-| integrating capacitors | The 16 units of XCP (A) and XCN (B), each 30.6 x 30.6 um, in one 4 x 4 array with rows ABBA, BAAB, BAAB, ABBA from the bottom. Both centroids lie at the array's centre. There are no dummy units. A met3 guard at vss surrounds the array, and each capacitor meets it on eight unit sides (A at the four corners, B along the edges). Bottom plates go to met3 column buses (outp and outn in turn), and the outer column buses serve one column and are 1 um wide against 2 um inside. Top plates go to met4 row buses, which are sm, sp, sm and sp, sp, sm, sp from the bottom, with two 1 um buses in the middle gap. Each summing node thus has three buses, mirrored about the array's middle, and each unit's strap goes to the nearest bus of its own net. |
+| integrating capacitors | The 16 units of XCP (A) and XCN (B), each 30.46 x 30.46 um, in one 4 x 4 array on the pitch of a 30.6 um unit with rows ABBA, BAAB, BAAB, ABBA from the bottom. Both centroids lie at the array's centre. There are no dummy units. A met3 guard at vss surrounds the array, and each capacitor meets it on eight unit sides (A at the four corners, B along the edges). Bottom plates go to met3 column buses (outp and outn in turn), and the outer column buses serve one column and are 1 um wide against 2 um inside. Top plates go to met4 row buses, which are sm, sp, sm and sp, sp, sm, sp from the bottom, with two 1 um buses in the middle gap. Each summing node thus has three buses, mirrored about the array's middle, and each unit's strap goes to the nearest bus of its own net. |
 | branch resistors | 29 bars of res_high_po, 2.85 x 30 um, from one generator array in one guard ring, all in the same orientation with their heads in line. The 26 units sit at positions -14 to 14 with a dummy at each end and one in the centre, shorted to the ring. R1P is at +-5 and +-13, R1N at +-7 and +-12, and R2P and R2N (nine each) are mirror images, so all four centroids lie exactly on the centre bar. |
 | input pair | Four fingers a side as A A B B B B A A, in common centroid, with a tail-shorted dummy at each end (see Amplifier). |
 | error pair | Two fingers a side as A B B A between dummies. |
@@ -32,7 +32,7 @@ The summing nodes are kept short. sm and sp leave the gates' risers on met4 alon
 
 Magic's sky130 extraction counts met4 over a MIM's capm as met4-to-met3 overlap in parallel with the capacitor, although the capm shields most of it. The project's tool notes (section SKY130) record a lone 30 x 30 um unit from the generator that extracted 79 fF of it (4.3% of the unit) with met4 over the whole plate, and 9 fF with a 2 um strap. That test was not rerun here. To avoid this false load, every top plate is contacted by a narrow strap with via3 only under it. Each integrating unit has a 1 um met4 strap across its plate, extended to its row bus, and the Miller capacitors have a 2 um strap (see Amplifier).
 
-The generator clamps a MIM side to 30 um in its parameter check. The integrating unit is drawn by calling the generator's draw procedure directly, which skips that check, so it comes out at 30.6 um and LVS compares it at W = L = 30.6.
+The generator clamps a MIM side to 30 um in its parameter check. The integrating unit is drawn by calling the generator's draw procedure directly, which skips that check, so it keeps its 30.46 um and LVS compares it at W = L = 30.46. The unit was 30.6 um until commit 311584b, which shrank it to centre the code range between range_low and range_high with int2 extracted. The array keeps the places of the 30.6 um unit, so the plates are 0.14 um further apart and each plate's met3 link to its bus reaches 0.5 um into the plate.
 
 ## Ports
 
@@ -134,7 +134,7 @@ The largest extracted capacitances, summed by net pair with `python layout/capac
 | outn, outp | 37.4 |
 | sm, sp | 19.2 |
 
-Most of vdd to vss is the junction of the n-well under the vdd ring and the coupling between the two rings, which only decouples the supply. Most of the 180 fF from each output to vss should be the bottom plates' capacitance to the substrate, which is real (the tool notes give 19 fF for a lone 30 x 30 um unit). outp to sm and outn to sp (0.44% of the 15 pF) lie in parallel with the integrating capacitors, so the extracted integrator has that much more capacitance than the schematic. sm and sp see 55.8 and 56.2 fF to vss, and 199.5 and 197.2 fF in all. Before the middle gap held a bus of each net, at commit 5279916, they saw 59.8 and 45.9 fF to vss (see doc/failures/int2-summing-node-mismatch.md). The two buses side by side in the middle gap raised sm to sp from 8.4 to 19.2 fF, which loads only the differential mode and is 0.13% of the integrating capacitance. Each resistor end couples 13.6 to 13.8 fF into its summing node. The phase lines couple 4.9 fF in all into each summing node:
+Most of vdd to vss is the junction of the n-well under the vdd ring and the coupling between the two rings, which only decouples the supply. Most of the 180 fF from each output to vss should be the bottom plates' capacitance to the substrate, which is real (the tool notes give 19 fF for a lone 30 x 30 um unit). outp to sm and outn to sp (0.44% of the integrating capacitance) lie in parallel with the integrating capacitors, so the extracted integrator has that much more capacitance than the schematic. sm and sp see 55.8 and 56.2 fF to vss, and 199.5 and 197.2 fF in all. Before the middle gap held a bus of each net, at commit 5279916, they saw 59.8 and 45.9 fF to vss (see doc/failures/int2-summing-node-mismatch.md). The two buses side by side in the middle gap raised sm to sp from 8.4 to 19.2 fF, which loads only the differential mode and is 0.13% of the integrating capacitance. Each resistor end couples 13.6 to 13.8 fF into its summing node. The phase lines couple 4.9 fF in all into each summing node:
 
 | Phase line | into sm (fF) | into sp (fF) |
 |---|---|---|
