@@ -78,6 +78,8 @@ def filter_step(corner):
     before = (at - 4 * fixture.PERIOD, at)
     after = (stop - 6 * fixture.PERIOD, stop)
     say("gain_db", transient.step_gain_db(data["time"], data["vin"], data["vout"], before, after))
+    _offsets(data, before)
+    _stup_peaks(data, [(NORMAL_FROM, stop)])
 
 
 def hd3(corner):
@@ -95,6 +97,20 @@ def hd3(corner):
 
 
 SETTLED_V = 0.01
+NORMAL_FROM = 0.2e-6         # first periods after reset release are left out
+
+
+def _offsets(data, window):
+    """Output and int1 output offsets (mV) with the inputs at vcm."""
+    say("offset_mv", transient.window_mean(data["time"], data["vout"], *window) * 1e3)
+    say("bp_offset_mv", transient.window_mean(data["time"], data["dbp"], *window) * 1e3)
+
+
+def _stup_peaks(data, windows, label="max"):
+    """Highest voltage of each integrator's start-up line over the windows."""
+    for number in (1, 2):
+        peak = max(transient.window_max(data["time"], data[f"stup{number}"], *window) for window in windows)
+        say(f"stup_int{number}_{label}_v", peak)
 
 
 def _settled(data, since):
@@ -127,6 +143,9 @@ def restart(corner):
     points = f"PWL(0 {vcm:g} {low:g} {vcm:g} {low + 10e-9:g} 0 {release:g} 0 {release + 1e-9:g} {vcm:g})"
     sources = [f"VSP inp_s 0 {points}", f"VSN inn_s 0 {points}"]
     data = filterdeck.run(corner, filterdeck.MID_CODE, sources, stop, "restart")
+    _offsets(data, (stop - 6 * fixture.PERIOD, stop))
+    _stup_peaks(data, [(NORMAL_FROM, low), (stop - 2e-6, stop)])
+    _stup_peaks(data, [(low, release + 1e-6)], label="hold_max")
     say("recover_us", _settled(data, release))
 
 

@@ -29,6 +29,17 @@ def window_mean(time, value, start, stop):
     return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
 
 
+def window_max(time, value, start, stop):
+    """Largest value over [start, stop], the samples inside and both ends."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise ValueError(f"window [{start:g}, {stop:g}] s lies outside the record")
+    inside = value[(time > start) & (time < stop)]
+    ends = np.interp([start, stop], time, value)
+    return float(np.max(np.concatenate((inside, ends))))
+
+
 def settle_time(time, signals, since, tolerance):
     """Time from since until every signal's period average stays within
     tolerance of zero; raises if one is still outside at the end."""

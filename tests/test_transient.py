@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from saltune.transient import period_average, settle_time, step_gain_db, window_mean
+from saltune.transient import period_average, settle_time, step_gain_db, window_max, window_mean
 
 PERIOD = 100e-9
 
@@ -62,3 +62,12 @@ def test_window_mean_outside_record_fails():
     time = record()
     with pytest.raises(ValueError):
         window_mean(time, time, 3e-6, 5e-6)
+
+
+def test_window_max_takes_the_peak_inside_and_the_ends():
+    time = record()
+    spike = np.where(np.abs(time - 1e-6) < 1e-12, 0.4, 0.0) + 0.1 * time / time[-1]
+    assert window_max(time, spike, 0.5e-6, 2e-6) == pytest.approx(0.425)
+    assert window_max(time, spike, 2e-6, 3e-6) == pytest.approx(0.075)
+    with pytest.raises(ValueError):
+        window_max(time, spike, 3e-6, 5e-6)
