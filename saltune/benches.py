@@ -7,7 +7,9 @@ import resource
 import sys
 import time
 
-from . import biquad, filterdeck, fixture, levels, loopbench, rampslope, spectrum, spice, transient, trim
+import numpy as np
+
+from . import biquad, edges, filterdeck, fixture, levels, loopbench, rampslope, spectrum, spice, transient, trim
 from . import noise as noise_sum
 
 TARGET = 500e3
@@ -400,10 +402,68 @@ def level_cutoffs(corner):
         say(f"gen_code{code}_khz", result["f3db"] / 1e3)
 
 
+def int1_edges(corner):
+    """int1's output common mode around the phase edges in filter_step's
+    step, on a 0.1 ns grid, and the headroom of int1's op-amp devices."""
+    vcm = corner.vdd / 2
+    step, at, stop = 0.2, 0.6e-6, 2.0e-6
+    sources = [
+        f"VSP inp_s 0 PWL(0 {vcm:g} {at:g} {vcm:g} {at + 1e-9:g} {vcm + step / 2:g})",
+        f"VSN inn_s 0 PWL(0 {vcm:g} {at:g} {vcm:g} {at + 1e-9:g} {vcm - step / 2:g})",
+    ]
+    data = filterdeck.run(corner, filterdeck.MID_CODE, sources, stop, "edges", step="0.1n",
+                          probes=edges.probes(), saves=edges.saves())
+    t = data["time"]
+    window = (NORMAL_FROM, stop - fixture.PERIOD)
+    inside = (t >= window[0]) & (t <= window[1])
+
+    high, low = edges.spikes(t, data["cmbp"], *window)
+    say("cm_spike_high_mv", high * 1e3)
+    say("cm_spike_low_mv", low * 1e3)
+    half = np.abs(data["dbp"][inside]) / 2
+    say("cm_min_v", data["cm1"][inside].min())
+    say("cm_max_v", data["cm1"][inside].max())
+    say("output_min_v", (data["cm1"][inside] - half).min())
+    say("output_max_v", (data["cm1"][inside] + half).max())
+
+    least, cost = np.inf, 0.0
+    for device in edges.DEVICES:
+        instant, average = edges.headroom(t, data[f"hr_{device}"], *window)
+        say(f"{device}_headroom_v", instant)
+        say(f"{device}_average_headroom_v", average)
+        least = min(least, instant)
+        cost = max(cost, average - instant)
+    say("min_headroom_v", least)
+    say("headroom_cost_mv", cost * 1e3)
+
+
+LOAD_POINTS = (("level0", None, 0), ("code8", 8, None), ("level64", None, 32))
+
+
+def ramp_load(corner):
+    """Ramp-slope rates with int1's outputs bare and loaded by their next
+    stage, at both ends of the duty and at mid code."""
+    worst = 0.0
+    for label, code, half_slots in LOAD_POINTS:
+        bare = rampslope.evaluate(corner, code, tag=f"bare_{label}", half_slots=half_slots)
+        loaded = rampslope.evaluate(corner, code, tag=f"loaded_{label}", half_slots=half_slots, loaded=True)
+        for branch in ("r3", "rq", "r2", "f3db"):
+            change = 100 * (loaded[branch] / bare[branch] - 1)
+            scale = 1e3 if branch == "f3db" else 1e6
+            unit = "khz" if branch == "f3db" else "per_us"
+            say(f"{branch}_{label}_bare_{unit}", bare[branch] / scale)
+            say(f"{branch}_{label}_loaded_{unit}", loaded[branch] / scale)
+            say(f"{branch}_{label}_change_pct", change)
+            if branch != "f3db":
+                worst = max(worst, abs(change))
+    say("max_change_pct", worst)
+
+
 BENCHES = {"code_range": code_range, "cutoff": cutoff, "filter_sine": filter_sine,
            "filter_step": filter_step, "hd3": hd3, "startup": startup, "restart": restart,
            "loop": loop, "int2_loop": int2_loop, "sw2r": sw2r, "power": power,
-           "noise": noise, "level_cutoffs": level_cutoffs}
+           "noise": noise, "level_cutoffs": level_cutoffs, "ramp_load": ramp_load,
+           "int1_edges": int1_edges}
 
 
 def main(argv=None):

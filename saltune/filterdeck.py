@@ -6,8 +6,10 @@ MID_CODE = 8
 
 
 def deck(corner, code, sources, stop, vdd_lines=None, title="whole filter", step="1n", reset_release=20e-9,
-         nodeset=True):
-    """sources drive inp_s and inn_s; the core sees them through 100 Ohm."""
+         nodeset=True, probes=(), saves=()):
+    """sources drive inp_s and inn_s; the core sees them through 100 Ohm.
+    probes are (name, expression) pairs written beside the standard vectors,
+    and saves the vectors that they need."""
     vdd = corner.vdd
     lines = [f"* saltune {title} at code {code}"]
     lines += corner.preamble()
@@ -25,7 +27,8 @@ def deck(corner, code, sources, stop, vdd_lines=None, title="whole filter", step
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(inp) v(inn) v(outp) v(outn) v(vcm) v(xdut.bpp) v(xdut.bpn) v(xdut.x1.stup) v(xdut.x2.stup)",
+        " ".join(["save v(inp) v(inn) v(outp) v(outn) v(vcm) v(xdut.bpp) v(xdut.bpn) v(xdut.x1.stup) v(xdut.x2.stup)",
+                  *saves]),
         f"tran {step} {stop:.6g}",
         "let vin = v(inp) - v(inn)",
         "let vout = v(outp) - v(outn)",
@@ -34,7 +37,8 @@ def deck(corner, code, sources, stop, vdd_lines=None, title="whole filter", step
         "let dbp = v(xdut.bpp) - v(xdut.bpn)",
         "let stup1 = v(xdut.x1.stup)",
         "let stup2 = v(xdut.x2.stup)",
-        "wrdata filter.txt vin vout cmout cmbp dbp stup1 stup2",
+        *(f"let {name} = {expression}" for name, expression in probes),
+        " ".join(["wrdata filter.txt vin vout cmout cmbp dbp stup1 stup2", *(name for name, _ in probes)]),
         ".endc",
         ".end",
     ]

@@ -1,5 +1,7 @@
 """Branch conductances of both integrators from ramp slopes, at one code."""
 
+import re
+
 from . import biquad, fixture, ramp, spice, wrdata
 
 STEP = 0.1                  # differential step, V
@@ -16,12 +18,56 @@ INT1 = [("r3", +1), ("r3", -1), ("rq", +1), ("rq", -1)]
 INT2 = [("r2", +1), ("r2", -1)]
 
 
+# int1's outputs drive these branches in saltune_core: file, instance.
+NEXT_STAGE = [("int2", "XR2"), ("int1", "XRQ")]
+
+
+def _branch_sizes(level, instance):
+    """Parameters of one sw2r instance line, as written in its file."""
+    text = (spice.ROOT / "circuits" / f"{level}.spice").read_text()
+    line = re.search(rf"^{instance}\s[^$\n]*\bsw2r\b([^$\n]*)", text, re.MULTILINE)
+    if not line or "lu=" not in line.group(1):
+        raise ValueError(f"circuits/{level}.spice has no sized sw2r instance {instance}")
+    return " ".join(line.group(1).split())
+
+
+def _end_farads():
+    """Wire estimate of int1's resistor ends."""
+    text = (spice.ROOT / "circuits/int1.spice").read_text()
+    line = re.search(r"^CWRQE1P\s+\S+\s+\S+\s+(\S+)", text, re.MULTILINE)
+    if not line:
+        raise ValueError("circuits/int1.spice has no resistor end estimate CWRQE1P")
+    return line.group(1)
+
+
+def next_stage(vcm):
+    """int1's outputs loaded by int2's R2 branch and int1's own RQ, each
+    into a summing node held at vcm, with the resistor ends' wire estimates."""
+    end = _end_farads()
+    # The load's gates get a phase path of their own, so that the measured
+    # branches keep the edges of the core's four branches.
+    lines = [
+        "* NEXT STAGE OF INT1",
+        "XBUFL duty 0 0 vdd vdd dutybl sky130_fd_sc_hd__buf_4",
+        "XNOL dutybl lp1 lp1b lp2 lp2b vdd 0 nonoverlap",
+        "CWDL dutybl 0 20f",
+        f"VSUM sum 0 {vcm:g}",
+    ]
+    for level, instance in NEXT_STAGE:
+        name = f"L{instance[1:]}".lower()
+        ends = [f"{name}e{side}" for side in ("1p", "1n", "2p", "2n")]
+        lines.append(f"X{name} o1p o1n sum sum {' '.join(ends)} lp1 lp1b lp2 lp2b vcm 0 sw2r "
+                     f"{_branch_sizes(level, instance)}")
+        lines += [f"C{node} {node} 0 {end}" for node in ends]
+    return lines
+
+
 def _bounds(index):
     start = (SETTLE + index * WINDOW) * fixture.PERIOD
     return start, start + WINDOW * fixture.PERIOD
 
 
-def deck(corner, code, temp=None, vdd=None, half_slots=None):
+def deck(corner, code, temp=None, vdd=None, half_slots=None, loaded=False):
     vdd = corner.vdd if vdd is None else vdd
     vcm = vdd / 2
     stop = _bounds(len(INT1))[0]
@@ -54,8 +100,10 @@ def deck(corner, code, temp=None, vdd=None, half_slots=None):
         "X2 ap an o2p o2n o2p o2n p1 p1b p2 p2b vcm vbn vdd 0 int2",
         f"CLP o2p 0 {fixture.LOAD_FARADS:g}",
         f"CLN o2n 0 {fixture.LOAD_FARADS:g}",
-        "* BRANCH SOURCES",
     ]
+    if loaded:
+        lines += next_stage(vcm)
+    lines += ["* BRANCH SOURCES"]
     lines += fixture.steps("SI", "inp", "inn", vcm, [])
     lines += fixture.steps("SF", "fp", "fn", vcm, levels["r3"])
     lines += fixture.steps("SQ", "qp", "qn", vcm, levels["rq"])
@@ -90,11 +138,11 @@ def rates(data):
             for branch in ("r3", "rq", "r2")}
 
 
-def evaluate(corner, code, temp=None, vdd=None, tag=None, half_slots=None):
+def evaluate(corner, code, temp=None, vdd=None, tag=None, half_slots=None, loaded=False):
     """Run one ramp evaluation; return the rates and the cutoff in Hz."""
     name = tag or f"ramp_code{code}"
     workdir = corner.workdir / name
-    spice.run(deck(corner, code, temp, vdd, half_slots), workdir, name)
+    spice.run(deck(corner, code, temp, vdd, half_slots, loaded), workdir, name)
     data = wrdata.read_wrdata(workdir / "ramp.txt")
     found = rates(data)
     found["f3db"] = biquad.f3db(found["r3"], found["rq"], found["r2"])

@@ -68,3 +68,25 @@ def test_short_record():
     short = data["time"] < rampslope._bounds(len(rampslope.INT1) - 1)[0]
     with pytest.raises(ValueError, match="outside"):
         rampslope.rates({name: values[short] for name, values in data.items()})
+
+
+def test_next_stage_copies_the_branches_that_int1_drives():
+    lines = rampslope.next_stage(0.9)
+    branches = [line.split() for line in lines if line.startswith("Xl")]
+    assert [words[1:5] for words in branches] == [["o1p", "o1n", "sum", "sum"]] * 2
+    assert branches[0][-4:] == ["lu=30", "wn=37.7", "wp=18.9", "wpark=1.3"]
+    assert branches[1][-4:] == ["lu=20.83", "wn=53.3", "wp=26.6", "wpark=1.3"]
+    assert all(words[9:13] == ["lp1", "lp1b", "lp2", "lp2b"] for words in branches)
+    ends = [line.split()[1] for line in lines if line.startswith("Cl")]
+    assert len(ends) == 8 and all(line.endswith(" 15f") for line in lines if line.startswith("Cl"))
+
+
+def test_deck_carries_the_next_stage_only_when_loaded():
+    corner = type("Corner", (), {"vdd": 1.8, "preamble": lambda self, temp=None, vdd=None: []})()
+    assert "Xlr2" in rampslope.deck(corner, None, half_slots=16, loaded=True)
+    assert "Xlr2" not in rampslope.deck(corner, None, half_slots=16)
+
+
+def test_missing_branch_instance():
+    with pytest.raises(ValueError, match="XR9"):
+        rampslope._branch_sizes("int1", "XR9")
