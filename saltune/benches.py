@@ -445,8 +445,8 @@ def ramp_load(corner):
     stage, at both ends of the duty and at mid code."""
     worst = 0.0
     for label, code, half_slots in LOAD_POINTS:
-        bare = rampslope.evaluate(corner, code, tag=f"bare_{label}", half_slots=half_slots)
-        loaded = rampslope.evaluate(corner, code, tag=f"loaded_{label}", half_slots=half_slots, loaded=True)
+        bare = rampslope.evaluate(corner, code, tag=f"bare_{label}", half_slots=half_slots, loaded=False)
+        loaded = rampslope.evaluate(corner, code, tag=f"loaded_{label}", half_slots=half_slots)
         for branch in ("r3", "rq", "r2", "f3db"):
             change = 100 * (loaded[branch] / bare[branch] - 1)
             scale = 1e3 if branch == "f3db" else 1e6

@@ -19,6 +19,8 @@ INT2 = [("r2", +1), ("r2", -1)]
 
 
 # int1's outputs drive these branches in saltune_core: file, instance.
+# Every ramp run carries them. They lower int1's loop gain, and without them
+# int1's rates read 0.35 to 0.59% high at tt.
 NEXT_STAGE = [("int2", "XR2"), ("int1", "XRQ")]
 
 
@@ -67,7 +69,7 @@ def _bounds(index):
     return start, start + WINDOW * fixture.PERIOD
 
 
-def deck(corner, code, temp=None, vdd=None, half_slots=None, loaded=False):
+def deck(corner, code, temp=None, vdd=None, half_slots=None, loaded=True):
     vdd = corner.vdd if vdd is None else vdd
     vcm = vdd / 2
     stop = _bounds(len(INT1))[0]
@@ -138,7 +140,7 @@ def rates(data):
             for branch in ("r3", "rq", "r2")}
 
 
-def evaluate(corner, code, temp=None, vdd=None, tag=None, half_slots=None, loaded=False):
+def evaluate(corner, code, temp=None, vdd=None, tag=None, half_slots=None, loaded=True):
     """Run one ramp evaluation; return the rates and the cutoff in Hz."""
     name = tag or f"ramp_code{code}"
     workdir = corner.workdir / name

@@ -81,10 +81,10 @@ def test_next_stage_copies_the_branches_that_int1_drives():
     assert len(ends) == 8 and all(line.endswith(" 15f") for line in lines if line.startswith("Cl"))
 
 
-def test_deck_carries_the_next_stage_only_when_loaded():
+def test_deck_carries_the_next_stage_unless_bare():
     corner = type("Corner", (), {"vdd": 1.8, "preamble": lambda self, temp=None, vdd=None: []})()
-    assert "Xlr2" in rampslope.deck(corner, None, half_slots=16, loaded=True)
-    assert "Xlr2" not in rampslope.deck(corner, None, half_slots=16)
+    assert "Xlr2" in rampslope.deck(corner, None, half_slots=16)
+    assert "Xlr2" not in rampslope.deck(corner, None, half_slots=16, loaded=False)
 
 
 def test_missing_branch_instance():
