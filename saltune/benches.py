@@ -103,9 +103,11 @@ NORMAL_FROM = 0.2e-6         # first periods after reset release are left out
 
 
 def _offsets(data, window):
-    """Output and int1 output offsets (mV) with the inputs at vcm."""
-    say("offset_mv", transient.window_mean(data["time"], data["vout"], *window) * 1e3)
-    say("bp_offset_mv", transient.window_mean(data["time"], data["dbp"], *window) * 1e3)
+    """Differential and common-mode offsets (mV) of the outputs and of int1's
+    outputs with the inputs at vcm, the common mode against vcm."""
+    for name, vector in (("offset_mv", "vout"), ("bp_offset_mv", "dbp"), ("cm_offset_mv", "cmout"),
+                         ("bp_cm_offset_mv", "cmbp")):
+        say(name, transient.window_mean(data["time"], data[vector], *window) * 1e3)
 
 
 def _stup_peaks(data, windows, label="max"):
