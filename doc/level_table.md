@@ -72,4 +72,4 @@ The first table, run through the same bench before the ramp windows were correct
 
 ## Not covered here
 
-The table is measured at the three locked corners only. The crossings of the passives against the transistors (ss_passives_low, ff_passives_high in benches/records.toml) are run with code_range separately.
+The table is measured at the three locked corners only. The crossings of the passives against the transistors are run with code_range separately (doc/crossings.md).
