@@ -54,6 +54,16 @@ Predicted cutoff of each code in kHz, from the interpolated levels:
 
 Both margins are set by the ends of the span alone, because code 0 must be level 0 and code 15 level 64: level 1 at ff_hot gives 1.0% of margin and level 63 at ss_cold 1.0%. The two margins are unequal because the absolute cutoff sits about 0.5% low against the centre of the window. Lowering every loop resistor by 0.47% would give 2.41% on both rows. The table cannot move that balance, since it has no level beyond either end.
 
+With int2 extracted (commit 25a3b3f) the extra wiring capacitance moved the range down, and `signoff sim signoff/saltune.toml code_range --corner ss_cold,ff_hot` gave code 15 at 568.23 kHz at ss_cold, 1.47% of margin. We therefore moved the whole range up by about 0.9% in the capacitors rather than the resistors, because the branch resistors of int2 are drawn and the capacitor unit is one parameter of circuits/cint.spice and layout/passives.py. The unit went from 30.6 to 30.46 um (commit 311584b). The same command at commit b81a419, with int2 extracted and the ramp bench loaded as in doc/int1_output.md, gave:
+
+| Row | Corner | Code | Cutoff | Margin |
+|---|---|---|---|---|
+| range_low | ff_hot | 0 | 429.62 kHz | 2.36% |
+| range_high | ss_cold | 15 | 573.35 kHz | 2.38% |
+| code_step | ff_hot | | 6.10% | |
+
+The table itself did not change, since a common scale of every cutoff leaves its ratios alone.
+
 Placing code 8 at level 28 (498.8 kHz at tt, -0.24%) is possible but raises the worst step to 6.29%, so level 27 is kept.
 
 ## Check against code_range
