@@ -30,6 +30,13 @@ We compared the rates with and without this load in `signoff sim benches/records
 
 int1's two rates fall by 0.35 to 0.59%, more where the load's conductance is higher, while int2's rate stays within 0.013%. We read this as the load lowering the DC gain of int1's op-amp, which makes the summing-node error grow along the ramp. The cutoff hardly moves because R3 and RQ fall together. That lowers f0 by half the change and raises Q by the same half, and at Q = 0.707 the two cancel in the -3 dB frequency to first order.
 
+The same bench at the other corners, each at its own supply and temperature (`signoff sim benches/records.toml ramp_load int1_edges --corner ss_cold,ff_hot -j 2` at commit aed1e27, with the load already the default and the bare deck asked for explicitly), gave:
+
+| Corner | R3 and RQ, level 0 | R3 and RQ, code 8 | R3 and RQ, level 64 | R2, worst | Cutoff, worst |
+|---|---|---|---|---|---|
+| ss_cold | -0.22% | -0.29%, -0.34% | -0.36% | +0.017% | +0.063% |
+| ff_hot | -0.66%, -0.67% | -0.93%, -0.96% | -1.17% | +0.001% | -0.020% |
+
 The rates move by more than 0.1%, so every ramp run now carries the load (commit aad9814). The bare deck stays available as `loaded=False` for the comparison bench. After the change, `signoff sim signoff/saltune.toml code_range --corner tt` at commit aad9814 met every row of that bench:
 
 | Row | Limit | Loaded (aad9814) | Bare (57f69b0, doc/level_table.md) |
@@ -38,16 +45,17 @@ The rates move by more than 0.1%, so every ramp run now carries the load (commit
 | range_high | at least 560 kHz | 724.93 kHz | 724.99 kHz |
 | code_step | at most 7% | 6.13% | 6.19% |
 
-The run took 437 s of CPU. The other benches that use the ramp (cutoff, filter_sine, noise, sw2r, level_cutoffs) and the other corners were not rerun with the load. The level table was derived from the bare bench, and its cutoffs move by at most 0.045% at tt.
+The run took 437 s of CPU, against 311 to 313 s for each corner's code_range without the load (doc/level_table.md), so the load makes every ramp bench in CI about 40% slower. The other benches that use the ramp (cutoff, filter_sine, noise, sw2r, level_cutoffs) and the other corners were not rerun with the load. The level table was derived from the bare bench, and its cutoffs move by at most 0.045% at tt.
 
 ## Common-mode spikes at the phase edges
 
-In a filter_step run at tt, int1's output common mode carries a spike of about +-45 mV at each phase edge. The bench int1_edges repeats filter_step's 0.2 V step on a 0.1 ns grid and prints the spikes against the common mode's own period average, the common mode and output range, and the headroom (|VDS| - |VDSAT|) of every device of int1's op-amp. `signoff sim benches/records.toml int1_edges --corner tt,ss_cold -j 2` at commit 7b12853 gave:
+In a filter_step run at tt, int1's output common mode carries a spike of about +-45 mV at each phase edge. The bench int1_edges repeats filter_step's 0.2 V step on a 0.1 ns grid and prints the spikes against the common mode's own period average, the common mode and output range, and the headroom (|VDS| - |VDSAT|) of every device of int1's op-amp. `signoff sim benches/records.toml int1_edges --corner tt,ss_cold -j 2` at commit 7b12853 gave the tt and ss_cold rows, and the run at commit aed1e27 above the ff_hot row (its ss_cold figures were the same):
 
 | Corner | Spike high | Spike low | Common mode | Outputs | Least headroom |
 |---|---|---|---|---|---|
 | tt | +46.8 mV | -44.8 mV | 0.848 to 0.947 V | 0.759 to 1.036 V | 0.177 V (XM0) |
 | ss_cold | +59.0 mV | -55.1 mV | 0.790 to 0.912 V | 0.701 to 1.001 V | 0.099 V (XM0) |
+| ff_hot | +53.5 mV | -36.6 mV | 0.907 to 1.008 V | 0.818 to 1.097 V | 0.149 V (XM3A) |
 
 ### Cause
 
@@ -89,4 +97,6 @@ The ss_cold run of int1_edges above gives each device's least headroom over the 
 
 Every device stays in saturation at the spike peaks. Only the tail comes close. The spikes take 44 mV of its headroom for about a nanosecond and leave 0.099 V. The loop bench's operating point gives the tail 0.137 V at ss_cold (README, CI run of commit 0cb4427). int1's output common mode stays between 0.790 and 0.912 V, around vcm at 0.85 V.
 
-The spikes were not run with mismatch, at ff_hot, or on an extracted layout, where the gates' and resistor ends' capacitances will differ.
+At ff_hot the fixed loads XM3A and XM4A have the least headroom, 0.149 V at the spikes against 0.158 V as a period average, and every device stays in saturation there too.
+
+The spikes were not run with mismatch or on an extracted layout, where the gates' and resistor ends' capacitances will differ.
