@@ -45,7 +45,7 @@ The rates move by more than 0.1%, so every ramp run now carries the load (commit
 | range_high | at least 560 kHz | 724.93 kHz | 724.99 kHz |
 | code_step | at most 7% | 6.13% | 6.19% |
 
-The run took 437 s of CPU, against 311 to 313 s for each corner's code_range without the load (doc/level_table.md), so the load makes every ramp bench in CI about 40% slower. The other benches that use the ramp (cutoff, filter_sine, noise, sw2r, level_cutoffs) and the other corners were not rerun with the load. The level table was derived from the bare bench, and its cutoffs move by at most 0.045% at tt.
+The run took 437 s of CPU, against 311 to 313 s for each corner's code_range without the load (doc/level_table.md), so the load makes every ramp bench in CI about 40% slower. code_range was rerun at tt only, and no other bench that uses the ramp (cutoff, filter_sine, noise, sw2r, level_cutoffs) was rerun with the load. The level table was derived from the bare bench. The cutoffs moved by at most 0.063% in the comparison runs above, which were made at each corner's own supply and temperature, not at the trim condition.
 
 ## Common-mode spikes at the phase edges
 
