@@ -73,3 +73,5 @@ The first table, run through the same bench before the ramp windows were correct
 ## Not covered here
 
 The table is measured at the three locked corners only. The crossings of the passives against the transistors (ss_passives_low, ff_passives_high in benches/records.toml) are run with code_range separately.
+
+The table was measured before the ramp bench carried int1's next stage. With it, int1's rates read 0.35 to 0.59% lower at tt while the cutoff moved by at most 0.045% (doc/int1_output.md), and the table has not been measured again.
