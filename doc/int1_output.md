@@ -45,7 +45,17 @@ The rates move by more than 0.1%, so every ramp run now carries the load (commit
 | range_high | at least 560 kHz | 724.93 kHz | 724.99 kHz |
 | code_step | at most 7% | 6.13% | 6.19% |
 
-The run took 437 s of CPU, against 311 to 313 s for each corner's code_range without the load (doc/level_table.md), so the load makes every ramp bench in CI about 40% slower. code_range was rerun at tt only, and no other bench that uses the ramp (cutoff, filter_sine, noise, sw2r, level_cutoffs) was rerun with the load. The level table was derived from the bare bench. The cutoffs moved by at most 0.063% in the comparison runs above, which were made at each corner's own supply and temperature, not at the trim condition.
+The run took 437 s of CPU, against 311 to 313 s for each corner's code_range without the load (doc/level_table.md), so the load makes every ramp bench in CI about 40% slower. `signoff sim signoff/saltune.toml cutoff filter_sine --corner tt -j 2` at commit 09e378a met the rows of those two benches with the load too:
+
+| Row | Limit | Loaded (09e378a) |
+|---|---|---|
+| cutoff_trimmed | 460 to 540 kHz | 476.09 to 507.63 kHz (code 8, 27 C residue -1.51%) |
+| cutoff_trimmed_mismatch | 460 to 540 kHz | 475.58 to 507.44 kHz (4 samples at -40 and 85 C) |
+| lowpass_typ | -3.7 to -2.3 dB | -3.080 dB |
+
+In the same filter_sine run the biquad from the loaded ramp rates gives -3.151 dB at 500 kHz relative to 100 kHz, so the transistors now read 0.071 dB above it, against 0.10 dB with the bare ramp (README, CI run of commit 0cb4427). Part of that difference came from the missing load.
+
+These benches were rerun at tt only, and noise, sw2r and level_cutoffs not at all. The level table was derived from the bare bench. The cutoffs moved by at most 0.063% in the comparison runs above, which were made at each corner's own supply and temperature, not at the trim condition.
 
 ## Common-mode spikes at the phase edges
 
