@@ -106,6 +106,10 @@ def hd3(corner):
 
 
 SETTLED_V = 0.01
+# A mismatch draw leaves the outputs some mV off vcm, so each signal settles
+# to its own final value; one farther off than the inputs' common-mode range
+# is latched or lost.
+OFFSET_LIMIT_V = 0.05
 NORMAL_FROM = 0.2e-6         # first periods after reset release are left out
 
 
@@ -126,7 +130,7 @@ def _stup_peaks(data, windows, label="max"):
 
 def _settled(data, since):
     signals = {name: data[name] for name in ("vout", "cmout", "dbp", "cmbp")}
-    return transient.settle_time(data["time"], signals, since, SETTLED_V) * 1e6
+    return transient.settle_time(data["time"], signals, since, SETTLED_V, OFFSET_LIMIT_V) * 1e6
 
 
 def startup(corner):

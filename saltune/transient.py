@@ -40,16 +40,22 @@ def window_max(time, value, start, stop):
     return float(np.max(np.concatenate((inside, ends))))
 
 
-def settle_time(time, signals, since, tolerance):
+def settle_time(time, signals, since, tolerance, offset_limit, final=1e-6):
     """Time from since until every signal's period average stays within
-    tolerance of zero; raises if one is still outside at the end."""
+    tolerance of its own settled value, the mean over the last final seconds.
+    Raises if a settled value lies more than offset_limit from zero (latched
+    or not at its common mode) or if a signal still moves in that last part."""
     last = since
     for name, value in signals.items():
         grid, average = period_average(time, value)
-        outside = np.nonzero((np.abs(average) > tolerance) & (grid >= since))[0]
-        if outside.size and outside[-1] == grid.size - 1:
-            raise ValueError(f"{name} is still {average[-1] * 1e3:.1f} mV from its settled value "
-                             f"at the end of the record")
+        tail = grid >= grid[-1] - final
+        settled = float(np.mean(average[tail]))
+        if abs(settled) > offset_limit:
+            raise ValueError(f"{name} settles {settled * 1e3:.1f} mV from its common mode")
+        outside = np.nonzero((np.abs(average - settled) > tolerance) & (grid >= since))[0]
+        if outside.size and tail[outside[-1]]:
+            raise ValueError(f"{name} is still moving {(average[-1] - settled) * 1e3:.1f} mV "
+                             f"from its settled value in the last {final * 1e6:g} us")
         if outside.size:
             last = max(last, grid[outside[-1] + 1])
     return last - since

@@ -22,7 +22,7 @@ def test_settle_time_of_an_exponential_against_tolerance():
     tau = 0.4e-6
     decay = 0.1 * np.exp(-(time - 0.5e-6) / tau) * (time > 0.5e-6)
     ripple = 0.02 * np.sin(2 * np.pi * time / PERIOD)
-    found = settle_time(time, {"out": decay + ripple}, 0.5e-6, 0.01)
+    found = settle_time(time, {"out": decay + ripple}, 0.5e-6, 0.01, 0.05)
     assert found == pytest.approx(tau * np.log(10), rel=0.03)
 
 
@@ -30,15 +30,29 @@ def test_settle_time_takes_the_slower_signal_in_either_order():
     time = record()
     fast = 0.1 * np.exp(-time / 0.2e-6)
     slow = 0.1 * np.exp(-time / 0.5e-6)
-    one = settle_time(time, {"fast": fast, "slow": slow}, 0, 0.01)
-    two = settle_time(time, {"slow": slow, "fast": fast}, 0, 0.01)
+    one = settle_time(time, {"fast": fast, "slow": slow}, 0, 0.01, 0.05)
+    two = settle_time(time, {"slow": slow, "fast": fast}, 0, 0.01, 0.05)
     assert one == two == pytest.approx(0.5e-6 * np.log(10), rel=0.03)
+
+
+def test_settle_time_against_an_offset_final_value():
+    time = record()
+    tau = 0.4e-6
+    decay = 0.1 * np.exp(-(time - 0.5e-6) / tau) * (time > 0.5e-6)
+    found = settle_time(time, {"out": 0.02 + decay}, 0.5e-6, 0.01, 0.05)
+    assert found == pytest.approx(tau * np.log(10), rel=0.03)
+
+
+def test_settle_time_fails_when_latched_off_the_common_mode():
+    time = record()
+    with pytest.raises(ValueError, match="common mode"):
+        settle_time(time, {"out": 0.1 + 0 * time}, 0, 0.01, 0.05)
 
 
 def test_settle_time_fails_when_still_moving():
     time = record()
-    with pytest.raises(ValueError):
-        settle_time(time, {"out": 0.1 + 0 * time}, 0, 0.01)
+    with pytest.raises(ValueError, match="still moving"):
+        settle_time(time, {"out": 0.045 * np.clip((time - 3e-6) / 1e-6, 0, 1)}, 0, 0.01, 0.05)
 
 
 def test_step_gain_of_a_gain_of_two():
