@@ -7,4 +7,4 @@ In the mismatch runs (doc/mismatch.md), restart failed in five of the twelve sam
 The bench measures recovery as the time until the period averages of vout, cmout, dbp and cmbp stay within 10 mV of zero. Under mismatch, the CMFB settles the output common mode up to 19.7 mV away from vcm, and int1's up to 13.4 mV, so the record ends outside the band. Measured against each record's own final value with the same settling function, every sample recovers in 0.61 to 2.89 us, read from the waveforms of the same runs. The longer recoveries under mismatch are real. The hold leaves a differential output behind, which the filter settles with its own step response.
 
 ## Fix
-Not made. Measuring recovery against each record's own settled value, and bounding that value separately (with a band wide enough for the offsets under mismatch), would keep the check on a latched output and drop the false misses. The change touches how the restart and startup figures are computed, so it has to be decided for both rows.
+Commit 11437e8 changes saltune/transient.py's settle_time for both restart and startup. Each signal now settles to its own final value, the mean of its period average over the last microsecond, and the settling time runs until the average stays within 10 mV of that value. A final value more than 50 mV from zero (the inputs' common-mode range) is an error, as is a signal that still moves by more than 10 mV in the last microsecond, so a latched or drifting output still fails the bench.
