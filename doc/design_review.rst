@@ -97,9 +97,9 @@ row says otherwise, and the README's table names the run that made them.
      - degrades range at the crossings
      - Units 2.85 um wide.
      - code_range at both crossings, outside CI (doc/crossings.md, make
-       crossings at commit 2371af0, schematic): code 0 at 430.5 kHz
-       (ss_passives_low) and code 15 at 567.0 kHz (ff_passives_high), both
-       rows met, with the span from code 0 to 15 between 2.233 and 2.239.
+       crossings at commit b81a419, int2 extracted): code 0 at 432.6 kHz
+       (ss_passives_low) and code 15 at 570.3 kHz (ff_passives_high), both
+       rows met, with the span from code 0 to 15 between 2.232 and 2.239.
    * - 10
      - RQ built from the R3 unit cannot keep R2/R1 = 9/4, so Q moves across
        codes.
