@@ -76,3 +76,63 @@ Every value that was measured meets its limit, but both rows fail, since a sampl
 ## Not done
 
 No product circuit was changed, so neither the detect's margin nor the restart bench's reference is fixed. Only 4 samples were run at each corner, which shows that the detect can reach its trip point but not how often. Every run is of the schematic, and the crossings of benches/records.toml were not run with mismatch.
+
+## Second run, commit 11437e8
+
+We ran the same command again at commit 11437e8, with `--out build/records/mismatch` and `-j 4`, after the restart and startup benches began to measure settling against each signal's own final value (within 10 mV, with that final value within 50 mV of the common mode). No product circuit differs from the first run in the detect. The sizing fix that was planned for XSU1 and XSU2 was not made, because no size of the two devices gives margin in both states (doc/failures/startup-detect-margin.md), so this run records the detect as it stands. benches/records.toml lists only schematic cells and int2 is not among them, so every figure below is from the schematic, with int2 taken from circuits/.
+
+### filter_step
+
+Offsets in mV, stup in V. The ss_cold samples 1 and 4 again gave no value, because their operating points converged only by the transient fallback. Their figures in parentheses were computed from the waveforms that the rejected runs wrote, with the bench's own functions and windows, and are not bench figures.
+
+| Corner | Sample | Gain (dB) | Output offset | Output CM offset | int1 offset | int1 CM offset | stup int1 | stup int2 |
+|---|---|---|---|---|---|---|---|---|
+| tt | none | 5.987 | 0.00 | 1.99 | 0.00 | 1.97 | 0.078 | 0.074 |
+| tt | 1 | 5.987 | -0.90 | -11.58 | -0.41 | -6.29 | 0.090 | 0.314 |
+| tt | 2 | 5.983 | 3.36 | 6.90 | -2.60 | -5.04 | 0.070 | 0.053 |
+| tt | 3 | 5.984 | -7.78 | 17.83 | 1.01 | 11.41 | 0.062 | 0.051 |
+| tt | 4 | 6.003 | 9.04 | -6.23 | 3.96 | 9.31 | 0.081 | 0.106 |
+| ss_cold | none | 6.062 | 0.00 | 1.42 | 0.00 | 1.53 | 0.071 | 0.059 |
+| ss_cold | 1 | no value (6.065) | (-0.60) | (-13.65) | (-0.47) | (-8.50) | (0.082) | (0.336) |
+| ss_cold | 2 | 6.057 | 3.34 | 6.19 | -2.63 | -5.65 | 0.061 | 0.041 |
+| ss_cold | 3 | 6.059 | -8.24 | 19.36 | 0.92 | 10.76 | 0.055 | 0.038 |
+| ss_cold | 4 | no value (6.081) | (9.37) | (-7.02) | (4.13) | (10.15) | (0.074) | (0.092) |
+| ff_hot | none | 5.979 | 0.00 | 3.98 | 0.00 | 3.84 | 0.086 | 0.085 |
+| ff_hot | 1 | 5.979 | -1.14 | -8.67 | -0.33 | -3.42 | 0.097 | 0.282 |
+| ff_hot | 2 | 5.975 | 3.43 | 8.77 | -2.57 | -2.96 | 0.078 | 0.064 |
+| ff_hot | 3 | 5.978 | -7.42 | 18.57 | 1.04 | 13.39 | 0.070 | 0.061 |
+| ff_hot | 4 | 5.993 | 8.83 | -3.97 | 3.82 | 10.31 | 0.088 | 0.113 |
+
+The gains at ss_cold lie 0.006 dB below those of the first run, and the other gains within 0.001 dB of it.
+
+### restart
+
+| Corner | Sample | stup int1 | stup int2 | Hold peak int1 | Hold peak int2 | Output offset | Output CM offset | int1 CM offset | Recovery (us) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 0.090 | 0.314 | 0.957 | 0.973 | -0.85 | -11.44 | -6.30 | 0.82 |
+| tt | 2 | 0.070 | 0.053 | 0.947 | 0.944 | 3.46 | 7.06 | -5.04 | 1.80 |
+| tt | 3 | 0.062 | 0.051 | 0.953 | 0.956 | -7.96 | 17.98 | 11.40 | 1.67 |
+| tt | 4 | 0.081 | 0.106 | 0.953 | 0.966 | 9.14 | -6.09 | 9.31 | 1.75 |
+| ss_cold | 1 | (0.082) | (0.336) | (0.884) | (0.892) | (-0.54) | (-13.36) | (-8.50) | no value, operating point (1.50) |
+| ss_cold | 2 | 0.061 | 0.041 | 0.862 | 0.856 | 3.35 | 6.51 | -5.65 | 2.87 |
+| ss_cold | 3 | 0.055 | 0.038 | 0.876 | 0.866 | -8.36 | 19.66 | 10.77 | 2.82 |
+| ss_cold | 4 | (0.074) | (0.092) | (0.897) | (0.878) | (9.42) | (-6.75) | (10.16) | no value, operating point (2.80) |
+| ff_hot | 1 | 0.097 | 0.282 | 1.033 | 1.062 | -1.11 | -8.61 | -3.43 | 0.62 |
+| ff_hot | 2 | 0.078 | 0.064 | 1.026 | 1.047 | 3.50 | 8.85 | -2.97 | 0.62 |
+| ff_hot | 3 | 0.070 | 0.061 | 1.026 | 1.054 | -7.55 | 18.64 | 13.38 | 0.60 |
+| ff_hot | 4 | 0.088 | 0.113 | 1.029 | 1.059 | 8.89 | -3.91 | 10.30 | 0.63 |
+
+### Rows
+
+| Row | Limit | Measured | Result |
+|---|---|---|---|
+| lowpass_corners (no mismatch) | 5.5 to 6.5 dB | 5.979 to 6.062 dB | met |
+| lowpass_corners_mismatch | 5.5 to 6.5 dB | 5.975 to 6.059 dB in 10 of 12 samples | missed: ss_cold samples 1 and 4 gave no value |
+| restart_mismatch | at most 5 us | 0.60 to 2.87 us in 10 of 12 samples | missed: ss_cold samples 1 and 4 gave no value |
+
+### Findings
+
+- The new settling measure removes every restart miss that came from a common-mode offset. Every sample with an operating point now recovers, in 0.60 to 2.87 us.
+- The only misses left are the two ss_cold samples whose operating point needs the transient fallback. Both recover in the waveforms that the rejected runs wrote (1.50 and 2.80 us).
+- In normal operation stup stays at 0.038 to 0.113 V in every sample but sample 1, where int2's stup sits at 0.28 to 0.34 V at all three corners, as in the first run.
+- During the hold both stup lines rise to 0.86 to 0.90 V at ss_cold, 0.94 to 0.97 V at tt and 1.03 to 1.06 V at ff_hot, and every sample leaves the latched state (ss_cold samples 1 and 4 in the rejected runs' waveforms).
