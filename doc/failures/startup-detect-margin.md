@@ -47,7 +47,7 @@ Every smaller ratio of copy to sink that we tried leaves ss_cold latched after t
 
 A 10% smaller copy already loses a sample at ss_cold, while the normal state of sample 1 needs about 20% less copy to bring its stup back below 0.1 V (0.073 to 0.088 V with XSU1 at W=4). A copy whose VDS follows XD2's would not help either. It brings the ratio to 0.25 in both states, and in the hold at ss_cold, where the ratio is now 0.27 to 0.29, that is a cut of 6 to 12%, in the range where W=4.5 already lost a sample. The smaller copies do not cure the failed operating points of samples 1 and 4 at ss_cold, which still need the transient fallback with XSU1 at W=4 and W=4.5.
 
-The margin has to come from the pull-downs instead. In the same scratch runs, run to 8.5 us, we set XSU1 to W=4 and made XMS1 and XMS2 either twice as wide (W=16) or lvt, at every corner with no mismatch and with samples 1 to 4 (at ss_cold only samples 1 and 4 besides the two below). Every run returned to normal operation after the hold, including ss_cold samples 2 and 3, which stay latched with W=4 alone. In normal operation int2's stup peaked at 0.037 to 0.089 V with the wide pull-downs and 0.030 to 0.074 V with the lvt ones. With the wide pull-downs, ss_cold samples 1 and 4 still needed the transient fallback for their operating point. With the lvt ones they did not, but that result is weaker than it looks, since a change of model moves the mismatch draws of the devices that follow, so those samples are not the same draws.
+The margin has to come from the pull-downs instead. In the same scratch runs, run to 8.5 us, we set XSU1 to W=4 and made XMS1 and XMS2 either twice as wide (W=16) or lvt, at the three corners with no mismatch and with samples 1 to 4. Every run returned to normal operation after the hold, including ss_cold samples 2 and 3, which stay latched with W=4 alone. In normal operation int2's stup peaked at 0.037 to 0.089 V with the wide pull-downs and 0.030 to 0.074 V with the lvt ones. With the wide pull-downs, ss_cold samples 1 and 4 still needed the transient fallback for their operating point. With the lvt ones they did not, but that result is weaker than it looks. The other devices' currents in those runs differ from the same samples' with the standard nfet (XD1 of int2 at 19.2 uA against 18.1 uA in sample 1 at tt), so a change of model moves the draws and those samples are not the same ones.
 
 Either change acts on the op-amp's first-stage outputs, so it needs the op-amp's loop, the pull-downs' leakage at ff_hot and int2's layout checked before it can be taken. Until then the sizes stay as they are, and the two ss_cold samples stay recorded as misses in doc/mismatch.md.
 
