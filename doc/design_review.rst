@@ -193,4 +193,8 @@ row says otherwise, and the README's table names the run that made them.
        because the latched outputs also pull vcm down through the gate
        bodies (doc/failures/latched-outputs-and-vcm.md).
      - restart bench (inputs at 0 V for 2 us, then released) and its project
-       row, at every corner.
+       row, at every corner. With 4 mismatch samples a corner, outside CI
+       (doc/mismatch.md), every sample recovers, but in one sample the
+       vcm-relative detect sits at its trip point in normal operation, and
+       two ss_cold samples find no operating point without the transient
+       fallback. That margin is open in signoff/pending.
