@@ -1,5 +1,3 @@
-"""Kit devices drawn by Magic's own sky130 generators, read back with gdstk."""
-
 import os
 import subprocess
 from pathlib import Path

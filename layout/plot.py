@@ -1,4 +1,3 @@
-# Generates doc/int2_layout.png from the GDS: python layout/plot.py GDS PNG
 import sys
 from pathlib import Path
 
