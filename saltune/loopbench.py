@@ -3,6 +3,7 @@ filter, at both static clock phases, by double injection at each op-amp's
 outputs."""
 
 import re
+import sys
 
 import numpy as np
 
@@ -46,11 +47,17 @@ TAIL = "@m.x1.xa.xm0.msky130_fd_pr__nfet_01v8"
 SECOND = "@m.x1.xa.xm5.msky130_fd_pr__pfet_01v8_lvt"
 
 
+HEADROOM_NETS = ("tail", "o1p", "o1n")
+
+
 def inner_node(corner, name):
     """Names of the op-amp's inner nets in the integrator's instance: the
-    schematic's hierarchy, or the flat names of an extracted int2."""
+    schematic's hierarchy, or the flat names of an extracted int2. None when
+    the extraction does not carry the schematic's names."""
     instance = "x" + name[-1]
     if corner.netlist and spice.is_flat(corner.netlist, name):
+        if not spice.has_nets(corner.netlist, name, [f"xa_{net}" for net in HEADROOM_NETS]):
+            return None
         return lambda net: f"{instance}.xa_{net}"
     return lambda net: f"{instance}.xa.{net}"
 
@@ -92,6 +99,12 @@ def deck(corner, duty_high, amplifiers=AMPLIFIERS):
     ]
     for name in AMPLIFIERS:
         node = inner_node(corner, name)
+        # The extraction takes the schematic's net names only where its LVS
+        # matches, so a circuit fault planted in a shared block leaves them out.
+        if node is None:
+            print(f"{name}: its extraction has no nets named after the schematic, so its headroom is not read",
+                  file=sys.stderr)
+            continue
         lines += [
             f"let vds = v({node('tail')})",
             f"echo {name}_tail_vds_v = $&vds",

@@ -82,17 +82,32 @@ def defined_subcircuits(path):
     return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)}
 
 
-def is_flat(path, name):
-    """True when the netlist defines the subcircuit with no subcircuit
-    instances inside, as an extraction does."""
+def subcircuit_body(path, name):
+    """The lines of a subcircuit's definition in a netlist, or None."""
     text = Path(path).read_text()
     match = re.search(rf"^\s*\.subckt\s+{re.escape(name)}\b(.*?)^\s*\.ends", text,
                       re.MULTILINE | re.IGNORECASE | re.DOTALL)
-    if not match:
+    return match.group(1).splitlines() if match else None
+
+
+def is_flat(path, name):
+    """True when the netlist defines the subcircuit with no subcircuit
+    instances inside, as an extraction does."""
+    body = subcircuit_body(path, name)
+    if body is None:
         return False
-    body = [line for line in match.group(1).splitlines()[1:] if line.strip() and not line.lstrip().startswith("*")]
-    devices = [line for line in body if not line.lstrip().startswith("+")]
+    lines = [line for line in body[1:] if line.strip() and not line.lstrip().startswith("*")]
+    devices = [line for line in lines if not line.lstrip().startswith("+")]
     return not any(re.match(r"\s*x\S*\s.*\b(ota|cmfb|sw2r|cint|tgate)\b", line, re.IGNORECASE) for line in devices)
+
+
+def has_nets(path, name, nets):
+    """True when every net of nets appears in the subcircuit's definition."""
+    body = subcircuit_body(path, name)
+    if body is None:
+        return False
+    words = set(" ".join(body).lower().split())
+    return all(net.lower() in words for net in nets)
 
 
 def run(deck, workdir, name):

@@ -48,3 +48,12 @@ def test_is_flat_tells_an_extraction_from_a_schematic(tmp_path):
     assert not spice.is_flat(netlist, "int2")
     assert spice.is_flat(netlist, "int1")
     assert not spice.is_flat(netlist, "int3")
+
+
+def test_has_nets_reads_only_the_named_subcircuit(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt int2 a b\nX0 xa_tail b vss sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n"
+                       ".subckt int1 a b\nX0 xa_o1p b vss sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n")
+    assert spice.has_nets(netlist, "int2", ["xa_tail"])
+    assert not spice.has_nets(netlist, "int2", ["xa_tail", "xa_o1p"])
+    assert not spice.has_nets(netlist, "int3", ["xa_tail"])
