@@ -22,7 +22,7 @@ The filter is a fully differential Tow-Thomas loop of two active-RC integrators.
  ibias 10 uA --> bias --> vbn (both op-amps)
  vdd --> vcm_ref --> vcm (CMFB, gate bodies and pin)
 ```
-Each bracketed resistor is a switched-2R branch (circuits/sw2r.spice). int1 and int2 each hold an ota, its cmfb and 15 pF per side; saltune_core holds buf_4 and everything after it.
+Each bracketed resistor is a switched-2R branch (circuits/sw2r.spice). int1 and int2 each hold an ota, its cmfb and 14.9 pF per side; saltune_core holds buf_4 and everything after it.
 
 ## Ports
 
@@ -39,45 +39,47 @@ Each bracketed resistor is a switched-2R branch (circuits/sw2r.spice). int1 and 
 
 ## Results
 
-Every figure below comes from the schematic (transistor-level SPICE with junction areas and estimated wire loads, no layout yet), in the CI run `bash .ci/run` on a clean clone of commit 0cb4427 (2026-12-23, 8 cores), which runs `signoff run signoff/saltune.toml`, at the three locked corners (tt 27 C 1.8 V; ss_cold -40 C 1.7 V with res and cap high; ff_hot 85 C 1.9 V with res and cap low). The bench is named beside each figure. CPU time is the sum over the bench's runs in that same whole run.
+int2 is drawn (doc/layout.md, doc/int2_layout.png): 310 x 226 um, int2.area_um2 = 70060. Every figure below comes from the CI run `bash .ci/run` on a clean clone of commit 7241fc1 (2026-12-23, 8 cores, empty HOME), which runs pytest, `make layout` and `signoff run` on signoff/int2.toml and signoff/saltune.toml, at the three locked corners (tt 27 C 1.8 V; ss_cold -40 C 1.7 V with res and cap high; ff_hot 85 C 1.9 V with res and cap low). In signoff/saltune.toml every bench simulates int2's extraction (Magic, capacitance only) and every other block as its schematic (transistor-level SPICE with junction areas and estimated wire loads); signoff's own table calls that "met on the schematic", since the other blocks are not drawn. pm_int2 comes from signoff/int2.toml, with int2 extracted and int1 as schematic. The bench is named beside each figure, and CPU time is the sum over that bench's runs in the same CI run.
 
-| Row | Limit | Worst figure | Where | Bench | CPU |
-|---|---|---|---|---|---|
-| range_low | at most 440 kHz | 427.5 kHz | ff_hot, 27 C | code_range | 776 s (3 runs) |
-| range_high | at least 560 kHz | 566.4 kHz | ss_cold, 27 C | code_range | |
-| code_step | at most 7% | 6.46% | ff_hot, 27 C | code_range | |
-| cutoff_trimmed | 460 to 540 kHz | 474.4 kHz (range 474.4 to 522.6) | tt, 85 C, 1.7 V | cutoff | 1676 s (20 runs) |
-| cutoff_trimmed_mismatch | 460 to 540 kHz | 474.4 kHz (4 samples, both ends) | tt, 85 C | cutoff | |
-| noise (estimate from .noise) | at most 60 nV/rtHz | 44.6 nV/rtHz | ff_hot | noise | 3 s a run (signoff sim at tt) |
-| noise_stretch | at most 45 nV/rtHz | 44.6 nV/rtHz (met) | ff_hot | noise | |
-| hd3 | at most -50 dBc | -92.4 dBc | tt | hd3 | 108 s |
-| hd3_stretch | at most -60 dBc | -92.4 dBc (met) | tt | hd3 | |
-| pm_opamp | at least 55 deg | 65.3 deg | ss_cold | loop | 41 s (3 runs) |
-| pm_cmfb | at least 55 deg | 70.0 deg | ff_hot | loop | |
-| startup | at most 10 us | 1.02 us | ss_cold | startup | 187 s (3 runs) |
-| power | at most 6 mW | 3.34 mW | tt | power | 163 s |
-| lowpass_typ | -3.7 to -2.3 dB | -3.075 dB | tt | filter_sine | 176 s |
-| lowpass_corners | 5.5 to 6.5 dB | 6.07 dB (range 5.98 to 6.07) | ss_cold | filter_step | 87 s (3 runs) |
-| restart (project row) | at most 5 us | 0.53 us | ff_hot | restart | 240 s (3 runs) |
-| gate_ron (project row) | at most 1% of R1 | 0.71% | ss_cold | sw2r | 71 s (3 runs) |
-| model_gain | -0.2 to 0.2 dB | not measured | | model not built | |
-| logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | not measured | | not built | |
+| Row | Limit | Worst figure | Where | Netlist | Bench | CPU |
+|---|---|---|---|---|---|---|
+| range_low | at most 440 kHz | 429.62 kHz | ff_hot, 27 C | int2 extracted | code_range | 2108 s (3 runs) |
+| range_high | at least 560 kHz | 573.35 kHz | ss_cold, 27 C | int2 extracted | code_range | |
+| code_step | at most 7% | 6.13% | tt, 27 C | int2 extracted | code_range | |
+| cutoff_trimmed | 460 to 540 kHz | 530.55 kHz (range 479.3 to 530.55) | ss_cold, -40 C, 1.9 V | int2 extracted | cutoff | 4640 s (20 runs) |
+| cutoff_trimmed_mismatch | 460 to 540 kHz | 478.67 kHz (range 478.67 to 511.4, 4 samples) | tt, 85 C | int2 extracted | cutoff | |
+| noise (estimate from .noise) | at most 60 nV/rtHz | 48.47 nV/rtHz | ff_hot, trimmed code | int2 extracted | noise | 660 s (3 runs) |
+| noise_stretch | at most 45 nV/rtHz | 48.47 nV/rtHz (missed, stretch) | ff_hot, trimmed code | int2 extracted | noise | |
+| hd3 | at most -50 dBc | -102.6 dBc | tt | int2 extracted | hd3 | 176 s |
+| hd3_stretch | at most -60 dBc | -102.6 dBc (met) | tt | int2 extracted | hd3 | |
+| pm_opamp | at least 55 deg | 65.93 deg | ss_cold | int2 extracted | loop | 67 s (3 runs) |
+| pm_cmfb | at least 55 deg | 63.47 deg | ff_hot | int2 extracted | loop | |
+| pm_int2 | at least 55 deg | 63.47 deg (69.42 tt, 67.98 ss_cold) | ff_hot | int2 extracted | int2_loop | 41 s (3 runs) |
+| startup | at most 10 us | 1.02 us | ss_cold | int2 extracted | startup | 312 s (3 runs) |
+| power | at most 6 mW | 3.35 mW | tt | int2 extracted | power | 145 s |
+| lowpass_typ | -3.7 to -2.3 dB | -3.015 dB | tt | int2 extracted | filter_sine | 362 s |
+| lowpass_corners | 5.5 to 6.5 dB | 6.06 dB (range 5.98 to 6.06) | ss_cold | int2 extracted | filter_step | 152 s (3 runs) |
+| restart (project row) | at most 5 us | 0.55 us | ff_hot | int2 extracted | restart | 370 s (3 runs) |
+| gate_ron (project row) | at most 1% of R1 | 0.71% | ss_cold | int2 extracted | sw2r | 182 s (3 runs) |
+| model_gain | -0.2 to 0.2 dB | not measured | | | model not built | |
+| logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | not measured | | | not built | |
 
-The whole CI run took 554 s on 8 cores, of which the spec check took 514 s, and ended SIGNOFF OPEN, with only the rows of parts not yet built failing, each listed in signoff/pending. The CPU time of all benches together is about 56 minutes, so a 2-core machine would need about 30 minutes.
+int2's own run (signoff/int2.toml) ended SIGNOFF PASS: DRC clean in the KLayout and Magic decks, LVS matched (99 devices, 14 ports), the extraction simulated by int2_loop, and the planted layout fault (tests/faults/missing_r1n_via.patch) caught by LVS. The run of signoff/saltune.toml ended SIGNOFF OPEN, with only the rows of parts not yet built failing, each listed in signoff/pending, and its planted circuit fault (tests/faults/miller_before_nulling.patch) caught by pm_opamp. The whole CI run took 1395 s on 8 cores, of which saltune's spec check took 1310 s. The CPU time of all benches together is about 153 minutes; the extraction and the ramp bench's real load on int1 (doc/int1_output.md) make the ramp benches about twice as slow as with the schematic of int2.
 
-Other figures printed by the same run (a whole `signoff run` just before it gave the same figures):
+Other figures printed by the same run:
 
-- Trim at 27 C picks code 8 at tt (490.5 kHz, -1.9%), code 13 at ss_cold (-0.4%) and code 3 at ff_hot (-1.7%). The drift from the trim is -3.2 to -3.4% at 85 C and +2.8 to +3.1% at -40 C.
-- filter_sine: 5.995 dB at 100 kHz and 2.920 dB at 500 kHz. The biquad from the same corner's ramp slopes gives -3.180 dB at 500 kHz relative to 100 kHz, so the transistors read 0.10 dB higher. A scratch run outside CI with an ideal op-amp of about 2 GHz gain-bandwidth in place of ota read 0.098 dB, so the difference comes with the switched branches, not with the op-amps' gain-bandwidth, and the model will have to carry it.
-- loop: differential unity-gain frequency 110 to 320 MHz, tail VDS - VDSAT 0.137 V at ss_cold, first-stage common mode 0.914 V at ss_cold, second-stage current 319 to 330 uA.
-- sw2r: G(n)/G(0) against the ideal 1 + 1.25 n/32 reads -0.2% at n = 1 and -0.6 to -0.7% at n = 32 on the R2 branch (int2), and down to -2.4% at n = 31 and 32 on int1's R3 and RQ branches (ff_hot), where the gate resistance and int1's lower loop gain read as lost conductance. At n = 1 every branch reads below the ideal ratio, not above it as a charge dump at reconnection would make it.
-- power: 3.27 mW analog and 0.07 mW for the generator as kit-cell transistors (82 cells).
+- Trim at 27 C picks code 8 at tt (-0.83%), code 13 at ss_cold (+2.92%) and code 3 at ff_hot (+0.75%). The drift from the trim is -3.1 to -3.3% at 85 C and +2.9 to +3.1% at -40 C.
+- filter_sine: 5.995 dB at 100 kHz and 2.980 dB at 500 kHz. The biquad from the same corner's ramp slopes gives -3.088 dB at 500 kHz relative to 100 kHz, so the transistors read 0.073 dB higher, against the 0.05 dB of the plan. At code 0, which does not switch, the difference is 0.13 dB (doc/corners.md), so it does not come from the switching alone; it stays in signoff/pending for the model.
+- loop: differential unity-gain frequency 103 to 318 MHz, int1's tail VDS - VDSAT 0.137 V at ss_cold, first-stage common mode 0.914 V at ss_cold, second-stage current 319 to 330 uA.
+- power: 3.28 mW analog and 0.07 mW for the generator as kit-cell transistors.
+
+Records outside CI: the crossings of the ranges (doc/crossings.md), the code table and the range's centring (doc/level_table.md), noise at the trimmed code, 15 against 20 pF, the mid-step trim and the gain over the codes (doc/corners.md), int1's load and its common-mode spikes (doc/int1_output.md), and the mismatch of the start-up detect (doc/mismatch.md).
 
 ![Code range](doc/code_range.png)
 
 ![Sine test](doc/filter_sine.png)
 
-The two plots are made by `make plots` (saltune/plots.py) from that whole run and are committed with their generator.
+The two plots are made by `make plots` (saltune/plots.py) from the build of that CI run, with the plot titles of the commit after it, and are committed with their generator.
 
 ## Running it
 
