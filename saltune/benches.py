@@ -326,6 +326,14 @@ def sw2r(corner):
 
 
 NOISE_DECK = spice.ROOT / "benches/noise.sp"
+DUTY_RTL = spice.ROOT / "rtl/duty_gen.sv"
+
+
+def code_table():
+    """The generator's level of each code, as its RTL holds it."""
+    return levels.read_sv_table(DUTY_RTL.read_text())
+
+
 WIDTH_HALF_SLOTS = 16
 
 
@@ -373,7 +381,7 @@ def phase_losses(corner):
 def noise(corner):
     """Input-referred noise at 100 kHz at mid code and at the trimmed code,
     estimated from .noise with the phases held static; the worse is the row's."""
-    table = levels.read_sv_table((spice.ROOT / "rtl/duty_gen.sv").read_text())
+    table = code_table()
     code, _ = trimmed(corner)
     losses = phase_losses(corner)
     values = spice.measures(spice.run(_noise_deck(corner), corner.workdir / "noise", "noise"))
@@ -408,7 +416,7 @@ def level_cutoffs(corner):
         say(f"f_level{2 * n}_khz", result["f3db"] / 1e3)
         for branch in ("r3", "rq", "r2"):
             say(f"{branch}_level{2 * n}_per_us", result[branch] / 1e6)
-    table = levels.read_sv_table((spice.ROOT / "rtl/duty_gen.sv").read_text())
+    table = code_table()
     for code in GENERATOR_CODES:
         result = rampslope.evaluate(corner, code, TRIM_TEMP, TRIM_VDD, tag=f"gen_code{code}")
         say(f"gen_code{code}_level", table[code])

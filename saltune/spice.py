@@ -45,27 +45,24 @@ class Corner:
         """Models, leaf cells and the levels above, with an optional override
         of temperature and supply (the trim runs at 27 C and 1.8 V)."""
         lines = []
+        defined = set()
         if self.header:
             lines.append(f".include {self.header}")
             lines.append(f".include {self.netlist}")
-            # A configuration may hand over only some blocks (int2 drawn, say);
-            # the rest come from circuits/.
             defined = defined_subcircuits(self.netlist)
-            for leaf in LEAVES:
-                if leaf not in defined:
-                    lines.append(f".include {ROOT / 'circuits' / (leaf + '.spice')}")
-            if not set(KIT_CELLS) <= defined:
-                lines.append(f".include {KIT_CELL_SPICE}")
         else:
             if self.res != "nom" or self.cap != "nom":
                 raise SimulationError("res and cap corners need signoff's header; run through signoff sim")
             lines.append(f".lib {COMBINED_LIB} {self.process}")
             lines.append(f".temp {self.temp:g}")
             lines.append(f".param vdd={self.vdd:g}")
-            for leaf in LEAVES:
+        # A configuration may hand over only some blocks (int2 drawn, say);
+        # the rest come from circuits/.
+        for leaf in LEAVES:
+            if leaf not in defined:
                 lines.append(f".include {ROOT / 'circuits' / (leaf + '.spice')}")
+        if not set(KIT_CELLS) <= defined:
             lines.append(f".include {KIT_CELL_SPICE}")
-        defined = defined_subcircuits(self.netlist) if self.header else set()
         for level in LEVELS:
             if level not in defined:
                 lines.append(f".include {ROOT / 'circuits' / (level + '.spice')}")

@@ -19,22 +19,24 @@ def period_average(time, value, period=fixture.PERIOD, points=4001):
     return grid + period / 2, (ahead - here) / period
 
 
-def window_mean(time, value, start, stop):
-    """Mean of value over [start, stop] by the trapezoid rule."""
+def _window(time, value, start, stop):
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if not (time[0] <= start < stop <= time[-1]):
         raise ValueError(f"window [{start:g}, {stop:g}] s lies outside the record")
+    return time, value
+
+
+def window_mean(time, value, start, stop):
+    """Mean of value over [start, stop] by the trapezoid rule."""
+    time, value = _window(time, value, start, stop)
     grid = np.linspace(start, stop, 20001)
     return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
 
 
 def window_max(time, value, start, stop):
     """Largest value over [start, stop], the samples inside and both ends."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if not (time[0] <= start < stop <= time[-1]):
-        raise ValueError(f"window [{start:g}, {stop:g}] s lies outside the record")
+    time, value = _window(time, value, start, stop)
     inside = value[(time > start) & (time < stop)]
     ends = np.interp([start, stop], time, value)
     return float(np.max(np.concatenate((inside, ends))))
