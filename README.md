@@ -64,7 +64,7 @@ int2 is drawn (doc/layout.md, doc/int2_layout.png): 310 x 226 um, int2.area_um2 
 | model_gain | -0.2 to 0.2 dB | not measured | | | model not built | |
 | logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | not measured | | | not built | |
 
-int2's own run (signoff/int2.toml) ended SIGNOFF PASS: DRC clean in the KLayout and Magic decks, LVS matched (99 devices, 14 ports), the extraction simulated by int2_loop, and the planted layout fault (tests/faults/missing_r1n_via.patch) caught by LVS. The run of signoff/saltune.toml ended SIGNOFF OPEN, with only the rows of parts not yet built failing, each listed in signoff/pending, and its planted circuit fault (tests/faults/miller_before_nulling.patch) caught by pm_opamp. The whole CI run took 1395 s on 8 cores, of which saltune's spec check took 1310 s. The CPU time of all benches together is about 153 minutes; the extraction and the ramp bench's real load on int1 (doc/int1_output.md) make the ramp benches about twice as slow as with the schematic of int2.
+int2's own run (signoff/int2.toml) ended SIGNOFF PASS: DRC clean in the KLayout and Magic decks, LVS matched (99 devices, 14 ports), the extraction simulated by int2_loop, and the planted layout fault (tests/faults/missing_r1n_via.patch) caught by LVS. The run of signoff/saltune.toml ended SIGNOFF OPEN, with only the rows of parts not yet built failing, each listed in signoff/pending, and its planted circuit fault (tests/faults/miller_before_nulling.patch) caught by pm_opamp. The whole CI run took 1395 s on 8 cores, of which saltune's spec check took 1310 s. A second CI run on a clean clone of commit 162e773, after a refactor of the bench helpers, gave the same figures in every row and took 1418 s. The CPU time of all benches together is about 153 minutes; the extraction and the ramp bench's real load on int1 (doc/int1_output.md) make the ramp benches about twice as slow as with the schematic of int2.
 
 Other figures printed by the same run:
 
