@@ -9,7 +9,7 @@ import time
 
 import numpy as np
 
-from . import biquad, edges, filterdeck, fixture, levels, loopbench, rampslope, spectrum, spice, transient, trim
+from . import biquad, edges, filterdeck, fixture, levels, loopbench, modelbench, rampslope, spectrum, spice, transient, trim
 from . import noise as noise_sum
 
 TARGET = 500e3
@@ -458,6 +458,69 @@ def int1_edges(corner):
     say("headroom_cost_mv", cost * 1e3)
 
 
+MODEL_SWEEP_STEP_PS = 25   # the code sweep only orders the codes
+
+
+def model(corner):
+    """The real-number model with its parameters from this corner's block
+    benches, against the whole filter as transistors at mid code."""
+    workdir = corner.workdir / "model"
+    params = {"RS": fixture.SOURCE_OHMS}
+
+    # BLOCK BENCHES
+    params["C1"] = params["C2"] = modelbench.cint_farads(corner)
+    for number, integrator in ((1, "int1"), (2, "int2")):
+        found = modelbench.openloop(corner, integrator)
+        params[f"A0_{number}"] = found["a0"]
+        params[f"GBW_{number}"] = found["gbw"]
+        params[f"P2_{number}"] = found["p2"]
+        params[f"CX{number}"] = found["cx"]
+        say(f"{integrator}_a0", found["a0"])
+        say(f"{integrator}_unity_mhz", found["unity_hz"] / 1e6)
+        say(f"{integrator}_p2_mhz", found["p2"] / (2e6 * np.pi))
+        say(f"{integrator}_cx_pf", found["cx"] * 1e12)
+    losses = phase_losses(corner)
+    params["GAP1"], params["GAP2"] = (loss * fixture.PERIOD for loss in losses)
+    say("gap1_ns", params["GAP1"] * 1e9)
+    say("gap2_ns", params["GAP2"] * 1e9)
+    measured = {level: rampslope.evaluate(corner, None, tag=f"model_level{level}", half_slots=level // 2,
+                                          int1=rampslope.INT1_WITH_RIN)
+                for level in (0, 64)}
+    params, residue = modelbench.calibrate(workdir, params, measured, corner.name)
+    say("c_pf", params["C1"] * 1e12)
+    for branch, names in modelbench.CONDUCTANCE.items():
+        say(f"{branch}_r1_kohm", 1e-3 / params[names[0]])
+        say(f"{branch}_r2_kohm", 1e-3 / params[names[1]])
+    say("calibration_residue_pct", 100 * residue)
+
+    # MODEL AND TRANSISTORS AT MID CODE
+    table = code_table()
+    level = table[filterdeck.MID_CODE]
+    model_db = modelbench.model_gain_db(workdir / "tone", params, corner.name, filterdeck.MID_CODE)
+    transistors_db = modelbench.transistor_gain_db(corner, filterdeck.MID_CODE)
+    biquad_db = float(modelbench.biquad_gain_db(params, level, losses))
+    say("model_gain_500k_db", model_db)
+    say("transistor_gain_500k_db", transistors_db)
+    say("biquad_gain_500k_db", biquad_db)
+    say("model_minus_biquad_db", model_db - biquad_db)
+    say("transistor_minus_biquad_db", transistors_db - biquad_db)
+    say("gain_error_db", model_db - transistors_db)
+
+    # CUTOFF AGAINST THE CODE
+    previous, disorder = None, 0
+    for code in range(CODES):
+        gain = modelbench.model_gain_db(workdir / f"sweep_code{code}", params, corner.name, code,
+                                        step_ps=MODEL_SWEEP_STEP_PS)
+        cutoff = modelbench.cutoff_from_gain(params, table[code], losses, gain)
+        say(f"f_code{code}_khz", cutoff / 1e3)
+        if previous is not None and cutoff <= previous:
+            disorder += 1
+            print(f"model cutoff at code {code} does not rise: {cutoff / 1e3:.2f} kHz after "
+                  f"{previous / 1e3:.2f} kHz", file=sys.stderr)
+        previous = cutoff
+    say("cutoff_order_errors", disorder)
+
+
 LOAD_POINTS = (("level0", None, 0), ("code8", 8, None), ("level64", None, 32))
 
 
@@ -484,7 +547,8 @@ BENCHES = {"code_range": code_range, "cutoff": cutoff, "filter_sine": filter_sin
            "filter_step": filter_step, "hd3": hd3, "startup": startup, "restart": restart,
            "loop": loop, "int2_loop": int2_loop, "sw2r": sw2r, "power": power,
            "noise": noise, "level_cutoffs": level_cutoffs, "ramp_load": ramp_load,
-           "int1_edges": int1_edges}
+           "int1_edges": int1_edges,
+           "model": model}
 FIXED_CODE = {"filter_sine"}
 
 

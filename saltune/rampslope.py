@@ -16,6 +16,8 @@ AVERAGE = 2                 # periods per running average
 # Half windows, in periods from the start: branch, sign.
 INT1 = [("r3", +1), ("r3", -1), ("rq", +1), ("rq", -1)]
 INT2 = [("r2", +1), ("r2", -1)]
+# Rin's windows come first where the input conductance is needed too
+INT1_WITH_RIN = [("rin", +1), ("rin", -1)] + INT1
 
 
 # int1's outputs drive these branches in saltune_core: file, instance.
@@ -69,12 +71,12 @@ def _bounds(index):
     return start, start + WINDOW * fixture.PERIOD
 
 
-def deck(corner, code, temp=None, vdd=None, half_slots=None, loaded=True):
+def deck(corner, code, temp=None, vdd=None, half_slots=None, loaded=True, int1=INT1):
     vdd = corner.vdd if vdd is None else vdd
     vcm = vdd / 2
-    stop = _bounds(len(INT1))[0]
-    levels = {"r3": [], "rq": [], "r2": []}
-    for schedule in (INT1, INT2):
+    stop = _bounds(len(int1))[0]
+    levels = {"rin": [], "r3": [], "rq": [], "r2": []}
+    for schedule in (int1, INT2):
         for index, (branch, sign) in enumerate(schedule):
             start, end = _bounds(index)
             levels[branch] += [(start, sign * STEP), (end, 0.0)]
@@ -106,7 +108,7 @@ def deck(corner, code, temp=None, vdd=None, half_slots=None, loaded=True):
     if loaded:
         lines += next_stage(vcm)
     lines += ["* BRANCH SOURCES"]
-    lines += fixture.steps("SI", "inp", "inn", vcm, [])
+    lines += fixture.steps("SI", "inp", "inn", vcm, levels["rin"])
     lines += fixture.steps("SF", "fp", "fn", vcm, levels["r3"])
     lines += fixture.steps("SQ", "qp", "qn", vcm, levels["rq"])
     lines += fixture.steps("SA", "ap", "an", vcm, levels["r2"])
@@ -126,26 +128,27 @@ def deck(corner, code, temp=None, vdd=None, half_slots=None, loaded=True):
     return "\n".join(lines) + "\n"
 
 
-def rates(data):
-    """G/C of R3 and RQ (int1) and R2 (int2), 1/s, from the written ramps."""
+def rates(data, int1=INT1):
+    """G/C of R3 and RQ (int1) and R2 (int2), and of Rin where int1's
+    schedule drives it, 1/s, from the written ramps."""
     time = data["time"]
     slopes = {}
-    for vector, schedule in (("d1", INT1), ("d2", INT2)):
+    for vector, schedule in (("d1", int1), ("d2", INT2)):
         for index, (branch, sign) in enumerate(schedule):
             start, end = _bounds(index)
             slope = ramp.window_slope(time, data[vector], start + fixture.PERIOD, end,
                                       period=AVERAGE * fixture.PERIOD)
             slopes[(branch, sign)] = slope
-    return {branch: ramp.g_over_c(slopes[(branch, +1)], slopes[(branch, -1)], STEP)
-            for branch in ("r3", "rq", "r2")}
+    branches = [branch for branch, sign in int1 + INT2 if sign > 0]
+    return {branch: ramp.g_over_c(slopes[(branch, +1)], slopes[(branch, -1)], STEP) for branch in branches}
 
 
-def evaluate(corner, code, temp=None, vdd=None, tag=None, half_slots=None, loaded=True):
+def evaluate(corner, code, temp=None, vdd=None, tag=None, half_slots=None, loaded=True, int1=INT1):
     """Run one ramp evaluation; return the rates and the cutoff in Hz."""
     name = tag or f"ramp_code{code}"
     workdir = corner.workdir / name
-    spice.run(deck(corner, code, temp, vdd, half_slots, loaded), workdir, name)
+    spice.run(deck(corner, code, temp, vdd, half_slots, loaded, int1), workdir, name)
     data = wrdata.read_wrdata(workdir / "ramp.txt")
-    found = rates(data)
+    found = rates(data, int1)
     found["f3db"] = biquad.f3db(found["r3"], found["rq"], found["r2"])
     return found
