@@ -87,3 +87,11 @@ layout-plot: layout
 
 clean:
 	rm -rf build
+
+# DATASHEET RECORDS
+# Output offset over 30 mismatch samples at tt, int2 extracted, outside CI,
+# recorded in doc/offset.md.
+OFFSET_OUT := build/records/offset
+offset: venv logic layout
+	signoff sim benches/sheet.toml filter_step --corner tt -j 2 --out $(OFFSET_OUT)
+	$(PYTHON) -m saltune.sheetplots offset $(OFFSET_OUT)/spec/filter_step
