@@ -94,4 +94,21 @@ clean:
 OFFSET_OUT := build/records/offset
 offset: venv logic layout
 	signoff sim benches/sheet.toml filter_step --corner tt -j 2 --out $(OFFSET_OUT)
-	$(PYTHON) -m saltune.sheetplots offset $(OFFSET_OUT)/spec/filter_step
+	$(PYTHON) -m saltune.sheetplots offset $(OFFSET_OUT)/spec/filter_step --samples 30
+
+# Step response of the nominal tt run of make offset, for doc/filter_step.png
+STEP_RECORD := $(OFFSET_OUT)/spec/filter_step/tt/step/filter.txt
+step-plot: venv
+	$(PYTHON) -m saltune.sheetplots step $(STEP_RECORD) doc/filter_step.png \
+	  --caption "0.2 V step at mid code, tt, int2 extracted: make offset, nominal run"
+
+# Supply power of each block at tt, outside CI, recorded in doc/power.md
+POWER_OUT := build/records/power_blocks
+power-blocks: venv logic layout
+	signoff sim benches/sheet.toml power_blocks --corner tt --out $(POWER_OUT)
+
+# Area estimate of each block and of the macro, recorded in doc/area.md
+area: venv logic layout
+	$(PYTHON) -m saltune.area
+
+.PHONY: offset step-plot power-blocks area
