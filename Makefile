@@ -96,11 +96,13 @@ offset: venv logic layout
 	signoff sim benches/sheet.toml filter_step --corner tt -j 2 --out $(OFFSET_OUT)
 	$(PYTHON) -m saltune.sheetplots offset $(OFFSET_OUT)/spec/filter_step --samples 30
 
-# Step response of the nominal tt run of make offset, for doc/filter_step.png
+# Step response of the nominal tt run of make offset, for doc/filter_step.png.
+# STEP_RUN names that run in the plot's title.
 STEP_RECORD := $(OFFSET_OUT)/spec/filter_step/tt/step/filter.txt
+STEP_RUN ?= make offset at commit 854287d, run without mismatch
 step-plot: venv
 	$(PYTHON) -m saltune.sheetplots step $(STEP_RECORD) doc/filter_step.png \
-	  --caption "0.2 V step at mid code, tt, int2 extracted: make offset, nominal run"
+	  --caption "0.2 V step at mid code, tt, int2 extracted ($(STEP_RUN))"
 
 # Supply power of each block at tt, outside CI, recorded in doc/power.md
 POWER_OUT := build/records/power_blocks
