@@ -26,8 +26,8 @@ Areas in um2 from `make area` (`python -m saltune.area`) at commit 5e02b16, from
 
 ## int2 against its estimate
 
-int2 is drawn at 310 x 226 um (70060 um2) against a device sum of 22944 um2, so the layout factor is 3.054. The factor is large because int2 carries two 3 um supply rings with their taps round the whole cell, a 10 um channel beside the capacitor array, and a guard round every resistor row and the capacitor array (Layout of int2, Floorplan). Its parts alone pack more densely. The capacitor array, 156.3 x 150.5 um with its guard, is 1.42 times its 16 MIM units of 30.46 um, and the amplifier cell, 120 x 105.85 um, is 2.24 times the device sum of the op-amp and CMFB (5674 um2, the sum of device_areas of ota and cmfb in saltune/area.py). The factor thus holds for blocks laid out like int2, each with its own rings. A block placed inside a shared ring, as nonoverlap or bias will be, will likely come out smaller than its scaled figure.
+int2 is drawn at 310 x 226 um (70060 um2) against a device sum of 22944 um2, so the layout factor is 3.054. The factor is large because int2 carries two 3 um supply rings with their taps round the whole cell, a 10 um channel beside the capacitor array, and a guard round every resistor row and the capacitor array (Layout of int2, Floorplan). Its parts alone pack more densely. The capacitor array, 156.3 x 150.5 um with its guard, is 1.42 times its 16 MIM units of 30.46 um, and the amplifier cell, 120 x 105.85 um, is 2.24 times the device sum of the op-amp and CMFB (5674 um2, the sum of device_areas of ota and cmfb in saltune/area.py). The factor thus holds for blocks laid out like int2, each with its own rings. A small block that shares its rings with others would come out smaller than its scaled figure.
 
 ## Macro
 
-The macro's estimate is 164259 um2 (about 0.16 mm2): int1 estimated, int2 drawn, nonoverlap, bias and vcm_ref estimated, buf_4 and the generator at their cell area. It holds no top-level routing between the blocks, no pin ring and no placement utilisation of the generator. The two integrators take 92% of it, and their integrating capacitors (14.9 pF per side in each) alone take 33138 um2 of plate.
+The macro's estimate is 164259 um2 (about 0.16 mm2): int1 estimated, int2 drawn, nonoverlap, bias and vcm_ref estimated, buf_4 and the generator at their cell area. It holds no top-level routing between the blocks, no pin ring and no placement utilisation of the generator. The two integrators take 91% of it, and their integrating capacitors (14.9 pF per side in each) alone take 29692 um2 of plate.
