@@ -70,10 +70,21 @@ row says otherwise, and the README's table names the run that made them.
      - GBW of at least 100 MHz (161 MHz in the op-amp bench, 180 to 240 MHz
        in the filter's loops).
      - filter_sine prints its 500 kHz gain against the biquad from the same
-       corner's ramp slopes: 0.10 dB apart at tt, against 0.05 dB in the
-       plan. A scratch run with an ideal op-amp of about 2 GHz read 0.098 dB,
-       so more gain-bandwidth cannot close it. The model and its finite-GBW
-       test are not built.
+       corner's ramp slopes: 0.073 dB apart at tt, against 0.05 dB in the
+       plan. An ideal op-amp of about 2 GHz read 0.098 dB, so gain-bandwidth
+       does not close it. The cause is the ramp bench's source: each driven
+       branch sees its pins pulled down by its own current and its parked
+       resistor through 100 Ohm, so a ramp reads G / (1 + Rs (G + G_parked)),
+       about 1% low, and the ramp biquad's f0 with it. In the filter, R3, RQ
+       and R2 are driven by op-amps. By hand this gives 0.08, 0.15 and
+       0.03 dB at codes 8, 0 and 15, against 0.073, 0.133 and 0.010 dB
+       measured. With its integrating capacitor and branches as load, each
+       op-amp's open-loop unity-gain frequency is 54 to 57 MHz at tt (model
+       bench). The model's calibration carries the
+       source (tests/test_model.py, source-resistance case), and the model
+       bench gives the model within 0.035 dB of the transistors at mid code
+       (model_gain). The model's finite-GBW test (loop against its own
+       transfer function within 0.01 dB) is in tests/test_model.py.
    * - 7
      - Trim residue and temperature drift are fixed at a corner, so they add
        linearly, not as an RSS.
@@ -159,8 +170,10 @@ row says otherwise, and the README's table names the run that made them.
      - minor
      - The logic bench checks levels only; the cutoff against the code
        belongs to the model bench at tt.
-     - duty_bench and the model bench, which are not built yet (listed in
-       signoff/pending).
+     - duty_bench checks levels only. The model bench runs the model at
+       every code at tt, with the parameters that its own block benches made,
+       and counts the codes whose cutoff does not rise
+       (model.cutoff_order_errors, 0 in its run at tt).
    * - 17
      - int2's 150 fF output estimate held about 500 um of wire outside int2,
        which its extraction drops.

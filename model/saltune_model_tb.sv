@@ -9,10 +9,16 @@ module saltune_model_tb;
   parameter real AMPLITUDE = 0.05;     // peak, differential, each tone
   parameter real F1        = 500e3;
   parameter real F2        = 0;        // second tone, none when 0
+  parameter int  TONES     = 0;        // or a comb of tones at F1, 2 F1 ... TONES F1
+  parameter real OFFSET    = 0;        // DC input
+  parameter int  CODE2     = -1;       // code taken at CODE_TIME, none when negative
+  parameter real CODE_TIME = 0;
+  parameter real CLOCK_DUTY = 0.5;     // high share of the 160 MHz clock
   parameter real STOP      = 7e-6;
   parameter int  SAMPLE_PS = 1000;
 
-  localparam int  HALF_CLOCK_PS = 3125;
+  localparam int  CLOCK_PS  = 6250;
+  localparam int  HIGH_PS   = CLOCK_PS * CLOCK_DUTY;
   localparam real TWO_PI = 6.283185307179586;
 
   logic       clk   = 1'b0;
@@ -24,7 +30,16 @@ module saltune_model_tb;
   integer     file;
   string      path;
 
-  always #(HALF_CLOCK_PS) clk = ~clk;
+  always begin
+    #(CLOCK_PS - HIGH_PS) clk = 1'b1;
+    #(HIGH_PS) clk = 1'b0;
+  end
+
+  initial
+    if (CODE2 >= 0) begin
+      #(CODE_TIME * 1e12);
+      code = CODE2;
+    end
 
   duty_gen generator (.clk(clk), .rst_n(rst_n), .code(code), .duty(duty));
 
@@ -37,10 +52,18 @@ module saltune_model_tb;
   ) core (.duty(duty), .vs(vs), .vin(vin), .vbp(vbp), .vout(vout));
 
   // SOURCE
-  always #(STEP_PS) begin
+  // Held for 100 ps between updates: far below the tones' periods, and the
+  // gain is read against the pins, which see the same held source.
+  always #(100) begin
     real t;
     t  = $realtime * 1e-12;
-    vs = AMPLITUDE * $sin(TWO_PI * F1 * t);
+    vs = OFFSET;
+    if (TONES > 0)
+      // Schroeder phases keep the comb's crest factor low
+      for (int k = 1; k <= TONES; k++)
+        vs = vs + AMPLITUDE * $sin(TWO_PI * k * F1 * t + 3.14159265358979 * k * (k - 1) / TONES);
+    else
+      vs = vs + AMPLITUDE * $sin(TWO_PI * F1 * t);
     if (F2 > 0)
       vs = vs + AMPLITUDE * $sin(TWO_PI * F2 * t);
   end

@@ -461,13 +461,11 @@ def int1_edges(corner):
 MODEL_SWEEP_STEP_PS = 25   # the code sweep only orders the codes
 
 
-def model(corner):
-    """The real-number model with its parameters from this corner's block
-    benches, against the whole filter as transistors at mid code."""
-    workdir = corner.workdir / "model"
+def model_parameters(corner, workdir):
+    """The model's parameters from this corner's block benches: cint, each
+    op-amp open loop, the phase path's dead time and the ramp slopes at
+    levels 0 and 64, matched by the model's own ramps."""
     params = {"RS": fixture.SOURCE_OHMS}
-
-    # BLOCK BENCHES
     params["C1"] = params["C2"] = modelbench.cint_farads(corner)
     for number, integrator in ((1, "int1"), (2, "int2")):
         found = modelbench.openloop(corner, integrator)
@@ -492,6 +490,14 @@ def model(corner):
         say(f"{branch}_r1_kohm", 1e-3 / params[names[0]])
         say(f"{branch}_r2_kohm", 1e-3 / params[names[1]])
     say("calibration_residue_pct", 100 * residue)
+    return params, losses
+
+
+def model(corner):
+    """The real-number model with its parameters from this corner's block
+    benches, against the whole filter as transistors at mid code."""
+    workdir = corner.workdir / "model"
+    params, losses = model_parameters(corner, workdir)
 
     # MODEL AND TRANSISTORS AT MID CODE
     table = code_table()
@@ -521,6 +527,92 @@ def model(corner):
     say("cutoff_order_errors", disorder)
 
 
+RESPONSE_CODES = (0, 8, 15)
+COMB_STEP_HZ = 50e3
+COMB_TONES = 40             # 50 kHz to 2 MHz; no sum or difference of two reaches 5 MHz
+COMB_START, COMB_WINDOW = 5e-6, 20e-6
+SIDEBAND_HZ = 125e3
+
+
+def model_records(corner):
+    """Records through the model at this corner's parameters, outside CI:
+    the frequency response at codes 0, 8 and 15 from a comb of tones, and
+    at tt the clock sidebands of the HD3 tone, the output during a code
+    change and the cutoff against the clock's duty cycle."""
+    workdir = corner.workdir / "model"
+    params, losses = model_parameters(corner, workdir)
+    (corner.workdir / f"saltune_params_{corner.name}.svh").write_text(modelbench.params_header(params, corner.name))
+    table = code_table()
+
+    # FREQUENCY RESPONSE
+    rows = ["corner,code,frequency_hz,gain_db"]
+    for code in RESPONSE_CODES:
+        data = modelbench.run_model(workdir / f"comb_code{code}", "saltune_model_tb", params, corner.name,
+                                    [("CODE", code), ("TONES", COMB_TONES), ("F1", COMB_STEP_HZ),
+                                     ("AMPLITUDE", 0.005), ("STOP", COMB_START + COMB_WINDOW)])
+        gains = []
+        for k in range(1, COMB_TONES + 1):
+            frequency = k * COMB_STEP_HZ
+            gain = spectrum.tone_gain_db(data["time"], data["vin"], data["vout"], frequency, COMB_START,
+                                         round(COMB_WINDOW * frequency))
+            gains.append(gain)
+            rows.append(f"{corner.name},{code},{frequency:.0f},{gain:.5f}")
+        frequencies = COMB_STEP_HZ * np.arange(1, COMB_TONES + 1)
+        drop = gains[0] - np.asarray(gains)
+        past = int(np.nonzero(drop > 3)[0][0])
+        f3db = np.exp(np.interp(3, drop[past - 1:past + 1], np.log(frequencies[past - 1:past + 1])))
+        say(f"code{code}_gain_100k_db", gains[1])
+        say(f"code{code}_gain_500k_db", gains[9])
+        say(f"code{code}_f3db_khz", f3db / 1e3)
+        say(f"code{code}_biquad_f3db_khz", biquad.f3db(*(modelbench.averaged_rates(params, table[code], losses)[b]
+                                                         for b in ("r3", "rq", "r2"))) / 1e3)
+    (corner.workdir / "response.csv").write_text("\n".join(rows) + "\n")
+    if corner.name != "tt":
+        return
+
+    # CLOCK SIDEBANDS OF THE HD3 TONE
+    stop = 5e-6 + 8e-6
+    data = modelbench.run_model(workdir / "sidebands", "saltune_model_tb", params, corner.name,
+                                [("CODE", filterdeck.MID_CODE), ("F1", SIDEBAND_HZ), ("AMPLITUDE", 0.2),
+                                 ("STOP", stop)])
+    periods = round(8e-6 * SIDEBAND_HZ)
+    fundamental = spectrum.harmonic_amplitude(data["time"], data["vout"], SIDEBAND_HZ, 5e-6, periods)
+    for label, centre in (("alternation", 5e6), ("clock", 10e6)):
+        for side, sign in (("low", -1), ("high", +1)):
+            harmonic = round((centre + sign * SIDEBAND_HZ) / SIDEBAND_HZ)
+            amplitude = spectrum.harmonic_amplitude(data["time"], data["vout"], SIDEBAND_HZ, 5e-6, periods,
+                                                    harmonic=harmonic, n_points=16384)
+            say(f"{label}_{side}_dbc", 20 * np.log10(max(amplitude, 1e-300) / fundamental))
+
+    # CODE CHANGE WHILE RUNNING
+    # A DC input, so the output should hold its level: the passband gain
+    # does not move with the code.
+    for first, second in ((0, 15), (15, 0)):
+        change, stop = 4e-6, 8e-6
+        data = modelbench.run_model(workdir / f"change_{first}_{second}", "saltune_model_tb", params,
+                                    corner.name, [("CODE", first), ("CODE2", second), ("CODE_TIME", change),
+                                                  ("AMPLITUDE", 0.0), ("OFFSET", 0.1), ("STOP", stop)])
+        t, v = data["time"], data["vout"]
+        average = np.convolve(v, np.ones(200) / 200, mode="same")     # two switching periods
+        final = average[(t > stop - 1e-6) & (t < stop - 0.2e-6)].mean()
+        after = (t > change) & (t < stop - 0.2e-6)
+        moved = np.abs(average - final) > 1e-3
+        settled = t[after][~moved[after]]
+        late = t[after][moved[after]]
+        say(f"change_{first}_{second}_peak_mv", 1e3 * np.abs(v[after] - final).max())
+        say(f"change_{first}_{second}_settle_us", 1e6 * ((late.max() if late.size else change) - change))
+        if settled.size == 0:
+            raise ValueError(f"the output never settles after the code change {first} to {second}")
+
+    # CUTOFF AGAINST THE CLOCK'S DUTY CYCLE
+    for code in (1, filterdeck.MID_CODE):
+        for duty in (0.45, 0.5, 0.55):
+            gain = modelbench.model_gain_db(workdir / f"clock_duty{round(100 * duty)}_code{code}", params,
+                                            corner.name, code, overrides=[("CLOCK_DUTY", duty)])
+            cutoff = modelbench.cutoff_from_gain(params, table[code], losses, gain)
+            say(f"code{code}_clock{round(100 * duty)}_f3db_khz", cutoff / 1e3)
+
+
 LOAD_POINTS = (("level0", None, 0), ("code8", 8, None), ("level64", None, 32))
 
 
@@ -548,7 +640,7 @@ BENCHES = {"code_range": code_range, "cutoff": cutoff, "filter_sine": filter_sin
            "loop": loop, "int2_loop": int2_loop, "sw2r": sw2r, "power": power,
            "noise": noise, "level_cutoffs": level_cutoffs, "ramp_load": ramp_load,
            "int1_edges": int1_edges,
-           "model": model}
+           "model": model, "model_records": model_records}
 FIXED_CODE = {"filter_sine"}
 
 

@@ -290,11 +290,11 @@ def transistor_gain_db(corner, code):
     return spectrum.tone_gain_db(data["time"], data["vin"], data["vout"], TONE_HZ, TONE_START, TONE_PERIODS)
 
 
-def model_gain_db(workdir, params, corner_name, code, step_ps=STEP_PS):
+def model_gain_db(workdir, params, corner_name, code, step_ps=STEP_PS, overrides=()):
     stop = TONE_START + TONE_PERIODS / TONE_HZ
     data = run_model(workdir, "saltune_model_tb", params, corner_name,
-                     [("CODE", code), ("AMPLITUDE", TONE_AMPLITUDE), ("F1", TONE_HZ), ("STOP", stop)],
-                     step_ps=step_ps)
+                     [("CODE", code), ("AMPLITUDE", TONE_AMPLITUDE), ("F1", TONE_HZ), ("STOP", stop),
+                      *overrides], step_ps=step_ps)
     return spectrum.tone_gain_db(data["time"], data["vin"], data["vout"], TONE_HZ, TONE_START, TONE_PERIODS)
 
 

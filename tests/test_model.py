@@ -50,6 +50,18 @@ def test_ramp_rate_with_r1_held(tmp_path):
     assert found["r2"] == pytest.approx(1 / R1["r2"] / (C + 1 / R1["r2"] / values["GBW_2"]), rel=1e-3)
 
 
+def test_ramp_reads_low_through_the_source_resistance(tmp_path):
+    # Each driven branch sees its pins pulled down by its own current and by
+    # its parked resistor: G / (1 + RS (G + G_parked)), about 1% here
+    values = params(RS=100)
+    found = modelbench.model_rates(tmp_path, values, "test", duty_high=True)
+    total = sum(1 / R1[branch] for branch in ("rin", "r3", "rq"))
+    for branch in ("rin", "r3", "rq"):
+        g, parked = 1 / R1[branch], 1 / (2.25 * R1[branch])
+        expected = g / (1 + 100 * (g + parked)) / (C + total / values["GBW_1"])
+        assert found[branch] == pytest.approx(expected, rel=1e-3)
+
+
 def loop_gain_db(values, frequency):
     """Gain of the Tow-Thomas loop on the R2s, each op-amp A0 / ((1 + s A0/GBW)(1 + s/P2)),
     solved as a linear system for vx1, vo1, vx2, vo2 with 1 V at the pins."""
