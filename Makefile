@@ -1,4 +1,7 @@
-PDK_ROOT ?= /opt/pdk
+# The kit is found only through PDK_ROOT, never through a default folder.
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it must name the folder that holds sky130A)
+endif
 export PDK_ROOT
 VENV := .venv
 PYTHON := $(VENV)/bin/python

@@ -192,7 +192,7 @@ GATES = spice.ROOT / "build/logic/duty_gen_cells.spice"
 
 def _kit_cells(names):
     """The kit's SPICE subcircuits of the named cells, taken from its library."""
-    text = spice.KIT_CELL_SPICE.read_text()
+    text = spice.kit_path(spice.KIT_CELL_SPICE).read_text()
     found = {}
     for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE):
         if match.group(1) in names:

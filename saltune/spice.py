@@ -6,14 +6,13 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-COMBINED_LIB = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
+COMBINED_LIB = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 # Leaf blocks, as signoff lists them, and the levels above them.
 LEAVES = ["tgate", "cint", "ota", "cmfb", "bias", "vcm_ref", "nonoverlap"]
 KIT_CELLS = ["sky130_fd_sc_hd__buf_4"]
 LEVELS = ["sw2r", "int1", "int2", "saltune_core"]
-KIT_CELL_SPICE = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_CELL_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # Lines of a log that void a run.
 FATAL = re.compile(r"^\s*(error|fatal)\b|simulation interrupted|aborted|timestep too small|"
@@ -24,6 +23,15 @@ FATAL = re.compile(r"^\s*(error|fatal)\b|simulation interrupted|aborted|timestep
 
 class SimulationError(RuntimeError):
     pass
+
+
+def kit_path(relative):
+    """A file of the kit under $PDK_ROOT. There is no default folder, so a
+    run never picks up another copy of the kit."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set; it must name the folder that holds sky130A")
+    return Path(root) / relative
 
 
 class Corner:
@@ -53,7 +61,7 @@ class Corner:
         else:
             if self.res != "nom" or self.cap != "nom":
                 raise SimulationError("res and cap corners need signoff's header; run through signoff sim")
-            lines.append(f".lib {COMBINED_LIB} {self.process}")
+            lines.append(f".lib {kit_path(COMBINED_LIB)} {self.process}")
             lines.append(f".temp {self.temp:g}")
             lines.append(f".param vdd={self.vdd:g}")
         # A configuration may hand over only some blocks (int2 drawn, say);
@@ -62,7 +70,7 @@ class Corner:
             if leaf not in defined:
                 lines.append(f".include {ROOT / 'circuits' / (leaf + '.spice')}")
         if not set(KIT_CELLS) <= defined:
-            lines.append(f".include {KIT_CELL_SPICE}")
+            lines.append(f".include {kit_path(KIT_CELL_SPICE)}")
         for level in LEVELS:
             if level not in defined:
                 lines.append(f".include {ROOT / 'circuits' / (level + '.spice')}")

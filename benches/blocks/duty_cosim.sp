@@ -1,6 +1,6 @@
 duty_gen through d_cosim into buf_4, nonoverlap and the phase loads at 160 MHz
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../../circuits/tgate.spice
 .include ../../circuits/nonoverlap.spice
 .param vsup=1.8

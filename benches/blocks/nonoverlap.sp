@@ -1,6 +1,6 @@
 nonoverlap: dead time, alignment and edges into twelve transmission gates per phase
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../../circuits/tgate.spice
 .include ../../circuits/nonoverlap.spice
 .param vsup=1.8

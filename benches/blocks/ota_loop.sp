@@ -1,5 +1,5 @@
 ota_loop: differential and CMFB loop gain, operating point and noise of one integrator op-amp
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vsupply=1.8
 

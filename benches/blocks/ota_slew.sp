@@ -1,5 +1,5 @@
 ota_slew: output slew of one integrator op-amp driven through 15 pF input capacitors
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vsupply=1.8
 

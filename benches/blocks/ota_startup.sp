@@ -1,7 +1,7 @@
 ota_startup: recovery of one integrator after its source common mode sits at 0 V
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
 .temp -40
 .param vsupply=1.7
 
