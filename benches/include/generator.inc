@@ -1,0 +1,11 @@
+* DUTY GENERATOR
+* The deck names the model duty_gen, the compiled RTL in d_cosim. Icarus takes
+* a vector port most significant bit first, and the bridges get 1 ps delays in
+* place of their 1 ns default.
+AIN [clk rst_n code3 code2 code1 code0] [clk_d rst_d c3_d c2_d c1_d c0_d] adc_in
+.model adc_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+AGEN [clk_d rst_d c3_d c2_d c1_d c0_d] [duty_d] duty_gen
+AOUT [duty_d] [duty] dac_out
+* The generator's output is unknown until its first clock edge, so the
+* operating point takes it as low, the level that reset holds.
+.model dac_out dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=0.1n t_fall=0.1n)
