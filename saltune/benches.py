@@ -325,6 +325,21 @@ def sw2r(corner):
     say("ratio_error_pct", error)
 
 
+def sw2r_ratio(corner):
+    """G(n)/G(0) of each branch against the ideal 1 + n/32 (R2/R1 - 1); the
+    gate Ron is benches/sw2r.sp's."""
+    rates = {n: rampslope.evaluate(corner, 8, tag=f"slots{n}", half_slots=n) for n in SW2R_HALF_SLOTS}
+    error = 0.0
+    for branch in ("r2", "r3", "rq"):
+        for n in SW2R_HALF_SLOTS[1:]:
+            ratio = rates[n][branch] / rates[0][branch]
+            ideal = 1 + n / 32 * (RATIO - 1)
+            say(f"g{n}_{branch}_ratio", ratio)
+            say(f"g{n}_{branch}_error_pct", 100 * (ratio / ideal - 1))
+            error = max(error, abs(100 * (ratio / ideal - 1)))
+    say("ratio_error_pct", error)
+
+
 NOISE_DECK = spice.ROOT / "benches/noise.sp"
 DUTY_RTL = spice.ROOT / "rtl/duty_gen.sv"
 
@@ -482,7 +497,7 @@ def ramp_load(corner):
 
 BENCHES = {"code_range": code_range, "cutoff": cutoff, "filter_sine": filter_sine,
            "filter_step": filter_step, "hd3": hd3, "startup": startup, "restart": restart,
-           "loop": loop, "int2_loop": int2_loop, "sw2r": sw2r, "power": power,
+           "loop": loop, "int2_loop": int2_loop, "sw2r": sw2r, "sw2r_ratio": sw2r_ratio, "power": power,
            "noise": noise, "level_cutoffs": level_cutoffs, "ramp_load": ramp_load,
            "int1_edges": int1_edges}
 FIXED_CODE = {"filter_sine"}
