@@ -2,15 +2,15 @@
 printing its figures as name = value for signoff."""
 
 import argparse
-import re
 import resource
 import sys
 import time
 
 import numpy as np
 
-from . import biquad, edges, filterdeck, fixture, levels, loopbench, rampslope, spectrum, spice, transient, trim
+from . import biquad, edges, filterdeck, fixture, levels, loopbench, rampslope, spice, trim
 from . import noise as noise_sum
+from .post import NORMAL_FROM
 
 TARGET = 500e3
 TRIM_TEMP = 27
@@ -76,94 +76,6 @@ def filter_sine(corner, code=None):
     say("biquad_error_db", gains[500e3] - gains[100e3] - float(model))
 
 
-def filter_step(corner):
-    vcm = corner.vdd / 2
-    step, at, stop = 0.2, 0.6e-6, 3.6e-6
-    sources = [
-        f"VSP inp_s 0 PWL(0 {vcm:g} {at:g} {vcm:g} {at + 1e-9:g} {vcm + step / 2:g})",
-        f"VSN inn_s 0 PWL(0 {vcm:g} {at:g} {vcm:g} {at + 1e-9:g} {vcm - step / 2:g})",
-    ]
-    data = filterdeck.run(corner, filterdeck.MID_CODE, sources, stop, "step")
-    before = (at - 4 * fixture.PERIOD, at)
-    after = (stop - 6 * fixture.PERIOD, stop)
-    say("gain_db", transient.step_gain_db(data["time"], data["vin"], data["vout"], before, after))
-    _offsets(data, before)
-    _stup_peaks(data, [(NORMAL_FROM, stop)])
-
-
-def hd3(corner):
-    vcm = corner.vdd / 2
-    amplitude, frequency, start = 0.2, 125e3, 5e-6
-    sources = [
-        f"VSP inp_s 0 SIN({vcm:g} {amplitude / 2:g} {frequency:g})",
-        f"VSN inn_s 0 SIN({vcm:g} {-amplitude / 2:g} {frequency:g})",
-    ]
-    stop = start + 1 / frequency
-    data = filterdeck.run(corner, filterdeck.MID_CODE, sources, stop, "hd3")
-    say("hd3_dbc", spectrum.hd3_dbc(data["time"], data["vout"], frequency, start))
-    say("input_hd3_dbc", spectrum.hd3_dbc(data["time"], data["vin"], frequency, start))
-    say("out_amplitude_v", spectrum.harmonic_amplitude(data["time"], data["vout"], frequency, start))
-
-
-SETTLED_V = 0.01
-# A mismatch draw leaves the outputs some mV off vcm, so each signal settles
-# to its own final value; one farther off than the inputs' common-mode range
-# is latched or lost.
-OFFSET_LIMIT_V = 0.05
-NORMAL_FROM = 0.2e-6         # first periods after reset release are left out
-
-
-def _offsets(data, window):
-    """Differential and common-mode offsets (mV) of the outputs and of int1's
-    outputs with the inputs at vcm, the common mode against vcm."""
-    for name, vector in (("offset_mv", "vout"), ("bp_offset_mv", "dbp"), ("cm_offset_mv", "cmout"),
-                         ("bp_cm_offset_mv", "cmbp")):
-        say(name, transient.window_mean(data["time"], data[vector], *window) * 1e3)
-
-
-def _stup_peaks(data, windows, label="max"):
-    """Highest voltage of each integrator's start-up line over the windows."""
-    for number in (1, 2):
-        peak = max(transient.window_max(data["time"], data[f"stup{number}"], *window) for window in windows)
-        say(f"stup_int{number}_{label}_v", peak)
-
-
-def _settled(data, since):
-    signals = {name: data[name] for name in ("vout", "cmout", "dbp", "cmbp")}
-    return transient.settle_time(data["time"], signals, since, SETTLED_V, OFFSET_LIMIT_V) * 1e6
-
-
-def startup(corner):
-    vdd = corner.vdd
-    vcm = vdd / 2
-    ramp_start, ramp_stop, stop = 0.1e-6, 1.1e-6, 8e-6
-    supplies = [
-        "* SUPPLY RAMP",
-        f"VDD vdd 0 PWL(0 0 {ramp_start:g} 0 {ramp_stop:g} {vdd:g})",
-        f"IB vdd ibias PWL(0 0 {ramp_start:g} 0 {ramp_stop:g} 10u)",
-        "RIB vdd ibias 1Meg",
-    ]
-    sources = [
-        f"VSP inp_s 0 PWL(0 0 {ramp_start:g} 0 {ramp_stop:g} {vcm:g})",
-        f"VSN inn_s 0 PWL(0 0 {ramp_start:g} 0 {ramp_stop:g} {vcm:g})",
-    ]
-    data = filterdeck.run(corner, filterdeck.MID_CODE, sources, stop, "startup", vdd_lines=supplies,
-                          reset_release=ramp_stop + 0.1e-6, nodeset=False)
-    say("settle_us", _settled(data, ramp_start))
-
-
-def restart(corner):
-    vcm = corner.vdd / 2
-    low, release, stop = 0.5e-6, 2.5e-6, 8.5e-6
-    points = f"PWL(0 {vcm:g} {low:g} {vcm:g} {low + 10e-9:g} 0 {release:g} 0 {release + 1e-9:g} {vcm:g})"
-    sources = [f"VSP inp_s 0 {points}", f"VSN inn_s 0 {points}"]
-    data = filterdeck.run(corner, filterdeck.MID_CODE, sources, stop, "restart")
-    _offsets(data, (stop - 6 * fixture.PERIOD, stop))
-    _stup_peaks(data, [(NORMAL_FROM, low), (stop - 2e-6, stop)])
-    _stup_peaks(data, [(low, release + 1e-6)], label="hold_max")
-    say("recover_us", _settled(data, release))
-
-
 def loop(corner):
     found, operating = loopbench.run(corner)
     for name, value in sorted(operating.items()):
@@ -187,142 +99,8 @@ def int2_loop(corner):
     say("pm_deg", loopbench.worst_margin(found, ["dm", "cm"], amplifiers=("int2",)))
 
 
-GATES = spice.ROOT / "build/logic/duty_gen_cells.spice"
-
-
-def _kit_cells(names):
-    """The kit's SPICE subcircuits of the named cells, taken from its library."""
-    text = spice.kit_path(spice.KIT_CELL_SPICE).read_text()
-    found = {}
-    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE):
-        if match.group(1) in names:
-            found[match.group(1)] = match.group(0)
-    missing = set(names) - set(found)
-    if missing:
-        raise ValueError(f"cells not in the kit library: {sorted(missing)}")
-    return [found[name] for name in sorted(found)]
-
-
-def power(corner):
-    """Supply power at code 8 with the generator as the kit's transistors."""
-    if not GATES.exists():
-        raise FileNotFoundError(f"{GATES} is missing; run make logic")
-    gates = GATES.read_text()
-    used = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)\s*$", gates, re.MULTILINE)) - set(spice.KIT_CELLS)
-    vdd = corner.vdd
-    vcm = vdd / 2
-    code = filterdeck.MID_CODE
-    start, stop = 0.6e-6, 1.0e-6
-    lines = ["* saltune supply power with the generator as transistors"]
-    lines += corner.preamble()
-    lines += _kit_cells(used)
-    lines.append(f".include {GATES}")
-    lines += [
-        "* SUPPLIES",
-        f"VDD vdd 0 {vdd:g}",
-        f"VDDL vddl 0 {vdd:g}",
-        "IB vdd ibias 10u",
-        "RIB vdd ibias 1Meg",
-    ]
-    lines += fixture.generator_inputs(code, vdd)
-    lines += [
-        "XGEN clk rst_n code0 code1 code2 code3 duty vddl 0 duty_gen_cells",
-        "* FILTER",
-        "XDUT inp inn outp outn vcm duty ibias vdd 0 saltune_core",
-    ]
-    lines += fixture.filter_io(vcm)
-    lines += fixture.core_nodesets(vdd)
-    lines += [
-        ".control",
-        f"tran 0.1n {stop:g}",
-        f"meas tran analog_a avg i(vdd) from={start:g} to={stop:g}",
-        f"meas tran logic_a avg i(vddl) from={start:g} to={stop:g}",
-        f"meas tran duty_high when v(xdut.p1)={vdd / 2:g} rise=7",
-        f"meas tran duty_low when v(xdut.p1)={vdd / 2:g} fall=7",
-        ".endc",
-        ".end",
-    ]
-    log = spice.run("\n".join(lines) + "\n", corner.workdir / "power", "power")
-    values = spice.measures(log)
-    analog = -values["analog_a"] * vdd * 1e3
-    logic = -values["logic_a"] * vdd * 1e3
-    say("power_mw", analog + logic)
-    say("analog_mw", analog)
-    say("logic_mw", logic)
-    say("p1_width_ns", (values["duty_low"] - values["duty_high"]) * 1e9)
-
-
 SW2R_HALF_SLOTS = (0, 1, 2, 31, 32)
 RATIO = 9 / 4
-
-
-def _branches():
-    """Unit length and gate widths of each branch, read from the integrator."""
-    text = (spice.ROOT / "circuits/int1.spice").read_text()
-    found = {}
-    for name in ("XRIN", "XR3", "XRQ"):
-        line = re.search(rf"^{name}\s.*$", text, re.MULTILINE)
-        if not line:
-            raise ValueError(f"circuits/int1.spice has no branch {name}")
-        values = dict(re.findall(r"(\w+)=([\d.]+)", line.group(0)))
-        found[name[1:].lower()] = {key: float(values[key]) for key in ("lu", "wn", "wp")}
-    return found
-
-
-def _ron_deck(corner, branches):
-    vdd = corner.vdd
-    vcm = vdd / 2
-    lines = ["* saltune gate on-resistance against R1"]
-    lines += corner.preamble()
-    lines.append(f"VDD vdd 0 {vdd:g}")
-    lines.append(f"VCM vcm 0 {vcm:g}")
-    for name, branch in branches.items():
-        for label, offset in (("lo", -0.05), ("hi", 0.05)):
-            node = f"{name}{label}"
-            lines += [
-                f"VA{node} a{node} 0 {vcm + offset + 0.0005:g}",
-                f"VB{node} b{node} 0 {vcm + offset - 0.0005:g}",
-                f"XG{node} a{node} b{node} vdd 0 vcm tgate wn={branch['wn']:g} wp={branch['wp']:g}",
-            ]
-        chain = [f"r{name}{index}" for index in range(4)]
-        lines.append(f"VR{name} {chain[0]} 0 1")
-        nodes = chain + [f"r{name}e"]
-        for index in range(4):
-            lines.append(f"XR{name}{index} {nodes[index]} {nodes[index + 1]} 0 sky130_fd_pr__res_high_po "
-                         f"W=2.85 L={branch['lu']:g}")
-        lines.append(f"VE{name} r{name}e 0 0")
-    lines += [".control", "op"]
-    for name in branches:
-        lines += [f"let r1 = 1 / i(ve{name})", f"echo r1_{name} = $&r1"]
-        for label in ("lo", "hi"):
-            lines += [f"let ron = 0.001 / abs(i(va{name}{label}))", f"echo ron_{name}{label} = $&ron"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def sw2r(corner):
-    branches = _branches()
-    log = spice.run(_ron_deck(corner, branches), corner.workdir / "ron", "ron")
-    values = spice.measures(log)
-    worst = 0.0
-    for name in branches:
-        r1 = values[f"r1_{name}"]
-        ron = max(values[f"ron_{name}lo"], values[f"ron_{name}hi"])
-        say(f"ron_{name}_ohm", ron)
-        say(f"ron_{name}_pct_r1", 100 * ron / r1)
-        worst = max(worst, 100 * ron / r1)
-    say("ron_pct_r1", worst)
-
-    rates = {n: rampslope.evaluate(corner, 8, tag=f"slots{n}", half_slots=n) for n in SW2R_HALF_SLOTS}
-    error = 0.0
-    for branch in ("r2", "r3", "rq"):
-        for n in SW2R_HALF_SLOTS[1:]:
-            ratio = rates[n][branch] / rates[0][branch]
-            ideal = 1 + n / 32 * (RATIO - 1)
-            say(f"g{n}_{branch}_ratio", ratio)
-            say(f"g{n}_{branch}_error_pct", 100 * (ratio / ideal - 1))
-            error = max(error, abs(100 * (ratio / ideal - 1)))
-    say("ratio_error_pct", error)
 
 
 def sw2r_ratio(corner):
@@ -496,8 +274,7 @@ def ramp_load(corner):
 
 
 BENCHES = {"code_range": code_range, "cutoff": cutoff, "filter_sine": filter_sine,
-           "filter_step": filter_step, "hd3": hd3, "startup": startup, "restart": restart,
-           "loop": loop, "int2_loop": int2_loop, "sw2r": sw2r, "sw2r_ratio": sw2r_ratio, "power": power,
+           "loop": loop, "int2_loop": int2_loop, "sw2r_ratio": sw2r_ratio,
            "noise": noise, "level_cutoffs": level_cutoffs, "ramp_load": ramp_load,
            "int1_edges": int1_edges}
 FIXED_CODE = {"filter_sine"}

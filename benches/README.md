@@ -1,0 +1,71 @@
+# Benches
+
+Every bench that needs no search is a plain ngspice deck in this folder. signoff runs them through the [[bench]] entries of signoff/saltune.toml (and benches/records.toml, benches/crossings.toml), drops their kit and cell lines, and puts its own corner, models and cells in their place. A `post` script then reads what the deck wrote in the run's folder and prints the figures that need Python. The searches (code_range, cutoff, filter_sine, noise at the trimmed code, sw2r_ratio, level_cutoffs, ramp_load, int1_edges) and the loop benches stay command benches in saltune/benches.py.
+
+## Decks
+
+| deck | what it runs | figures | post |
+|---|---|---|---|
+| filter_step.sp | 0.2 V differential step at 0.6 us, 3.6 us at code 8 | gain_db, offset_mv, bp_offset_mv, cm_offset_mv, bp_cm_offset_mv, stup_int1_max_v, stup_int2_max_v | `python -m saltune.post filter_step` |
+| hd3.sp | 0.2 V differential sine at 125 kHz, one period read after 5 us | hd3_dbc, input_hd3_dbc, out_amplitude_v | `python -m saltune.post hd3` |
+| startup.sp | supply, bias and inputs ramped from 0.1 to 1.1 us, reset released at 1.2 us, 8 us | settle_us | `python -m saltune.post startup` |
+| restart.sp | inputs held at 0 V from 0.5 to 2.5 us, 8.5 us | recover_us, the offsets, stup_int1_max_v, stup_int2_max_v, stup_int1_hold_max_v, stup_int2_hold_max_v | `python -m saltune.post restart` |
+| power.sp | 1 us at code 8 with the generator as the kit's cells (build/logic/duty_gen_cells.spice) | power_mw, analog_mw, logic_mw, p1_width_ns | none |
+| sw2r.sp | operating point of each branch's gate pair at vcm -+50 mV against its R1 | ron_rin_ohm, ron_r3_ohm, ron_rq_ohm, their _pct_r1, ron_pct_r1 | none |
+| noise.sp | .noise with the phases held static | read by the noise command bench | |
+
+The whole-filter decks write filter.txt (input and output differences, the common modes against vcm, int1's difference and both start-up lines) and times.txt (the deck's own times, which the post script reads so that no time is written twice). A whole-filter transient costs about 20 CPU s per simulated microsecond. sw2r.sp carries the gate widths and unit lengths of XRIN, XR3 and XRQ of circuits/int1.spice; tests/test_bench_decks.py fails when the two disagree.
+
+The decks under blocks/ are the block benches of the design phase, run by hand only.
+
+## Include files
+
+| file | contents |
+|---|---|
+| include/core.inc | the kit's standard cells, every block of circuits/ and the levels above them (sw2r, int1, int2, saltune_core) |
+| include/supplies.inc | VDD at {vdd}, the 10 uA bias current into ibias and its 1 MOhm shunt |
+| include/generator_inputs.inc | the 160 MHz clock through 50 Ohm with 0.2 ns edges, reset released at {reset_release}, the code pins from {code} |
+| include/generator.inc | the input and output bridges with 1 ps delays around the generator's d_cosim instance; the deck gives the d_cosim model, since it names a file under $ROOT |
+| include/filter.inc | the core as XDUT, the 100 Ohm source resistors from inp_s and inn_s, and the 2 pF loads |
+| include/nodesets.inc | loop nodes at mid supply and the phases as reset holds them |
+
+## Running a deck by hand
+
+The kit is found only through `$PDK_ROOT` and the project through `$ROOT`. ngspice expands both in `.lib` and `.include` lines and stops when one is not set ("Cannot read environmental variable"). It expands neither in the d_cosim model's `sim_args`, and lowers its case, so the decks with the generator are run from a copy in which `$ROOT` is written out, as signoff does:
+
+```
+export PDK_ROOT=/path/to/pdks ROOT=$PWD        # from the project's root, after make logic
+mkdir -p build/hand/hd3 && cd build/hand/hd3
+printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > .spiceinit
+sed "s|\$ROOT|$ROOT|g" $ROOT/benches/hd3.sp > hd3.sp
+ngspice -b hd3.sp
+$ROOT/.venv/bin/python -m saltune.post hd3 .
+```
+
+The deck runs at tt, 27 C and 1.8 V; change the `.lib` section or `.param vdd` for another corner. The start-up file above holds the lines of signoff's own that bear on the result. ngbehavior=hsa moves the figures that sit near the numerical floor, so a run without it does not give signoff's numbers (see the comparison below).
+
+## Comparison with the command benches
+
+Each converted bench was run at tt before and after the change with `signoff sim signoff/saltune.toml BENCH --corner tt` (int2 extracted, the other blocks as schematic). The command benches ran ngspice with a start-up file of their own (num_threads and ng_nomodcheck only), while signoff runs every deck with its own, which adds ngbehavior=hsa, norefvalue and numdgt=10.
+
+| figure | command bench | deck |
+|---|---|---|
+| filter_step.gain_db | 5.9855 | 5.9854 |
+| filter_step.cm_offset_mv | 2.0688 | 2.0761 |
+| filter_step.bp_cm_offset_mv | 1.9704 | 2.0418 |
+| hd3.hd3_dbc | -102.63 | -107.77 |
+| hd3.input_hd3_dbc | -113.48 | -113.19 |
+| hd3.out_amplitude_v | 0.39084 | 0.39084 |
+| startup.settle_us | 0.97108 | 0.97108 |
+| restart.recover_us | 0.3829 | 0.3913 |
+| power.power_mw | 3.3451 | 3.3450 |
+| power.p1_width_ns | 43.357 | 43.357 |
+| sw2r.ron_pct_r1 | 0.44989 | 0.44989 |
+
+Identical decks give identical numbers: hd3 run twice gave -107.77 dBc both times. The old filter_step and restart decks, run again by hand under signoff's start-up file, gave exactly the new decks' waveforms (gain 5.98541 dB, 2.0761 and 2.0418 mV; recover_us 0.3913), so those differences come from the start-up file and not from the decks. HD3 is different. The old hd3 deck under signoff's start-up file gave -96.6 dBc, so a figure near -100 dBc sits at the numerical floor of a 1 ns transient with ngspice's default tolerances and moves by several dB with any change in how the run is set up. It stays 47 dB inside the stretch row's -60 dBc.
+
+benches/records.toml's filter_step with two mismatch samples (`signoff sim benches/records.toml filter_step --corner tt --samples 2 -j 2`) gave 5.9928 and 5.9932 dB, and benches/crossings.toml's sw2r gave 0.666% at ss_passives_low and 0.575% at ff_hot_lowv, as in the last crossings record.
+
+## Loop benches
+
+loop and int2_loop stay command benches in saltune/loopbench.py. The probes of the loop-gain injection must sit between each op-amp's outputs and the nets they drive. int2 has its op-amp's outputs as ports (aop, aon), but int1's op-amp drives int1's outputs directly, so a plain deck could only probe int1 through a private copy of circuits/int1.spice with the probe inside, which could drift from the real one. loopbench.py makes that copy from the file itself on every run. The loop bench also reads int2's inner nets for headroom, and an extraction whose LVS fails (as under the planted Miller fault) carries none of the schematic's names, so a deck that prints them would void the run instead of leaving them out. int2_loop probes only int2's ports and could become a deck with a post script for the Middlebrook margins once its headroom print is dropped or made optional.
