@@ -57,7 +57,7 @@ levels: venv logic
 # ranges, outside CI, recorded in doc/crossings.md. A bench that fails or
 # misses a row there is printed and the next one still runs.
 CROSSINGS := ss_cold,ff_hot_lowv,ss_passives_low,ff_passives_high
-CROSSING_BENCHES := sw2r loop startup restart code_range
+CROSSING_BENCHES := sw2r sw2r_ratio loop startup restart code_range
 CROSSINGS_OUT := build/records/crossings
 crossings: venv logic
 	@mkdir -p $(CROSSINGS_OUT)
@@ -101,7 +101,7 @@ offset: venv logic layout
 
 # Step response of the nominal tt run of make offset, for doc/filter_step.png.
 # STEP_RUN names that run in the plot's title.
-STEP_RECORD := $(OFFSET_OUT)/spec/filter_step/tt/step/filter.txt
+STEP_RECORD := $(OFFSET_OUT)/spec/filter_step/tt/filter.txt
 STEP_RUN ?= make offset at commit 854287d, run without mismatch
 step-plot: venv
 	$(PYTHON) -m saltune.sheetplots step $(STEP_RECORD) doc/filter_step.png \

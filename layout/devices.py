@@ -5,8 +5,9 @@ from pathlib import Path
 import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MAGICRC = PDK_ROOT / "sky130A/libs.tech/magic/sky130A.magicrc"
+if not os.environ.get("PDK_ROOT"):
+    raise SystemExit("PDK_ROOT is not set; it must name the folder that holds sky130A")
+MAGICRC = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
 CACHE = ROOT / "build/gds/devices"
 
 SCRIPT = """\

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-LIBRARY = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+from . import spice
+
 TABLE_DIR = Path("build/gmid")
 
 # DEVICES AND CONDITIONS
@@ -43,7 +44,7 @@ def _opvar(device, index, quantity):
 def deck(corner, data_dir):
     """Netlist of one corner: every device and length in parallel, swept together."""
     section, temp = CORNERS[corner]
-    lines = [f"gmid tables {corner}", f".lib {LIBRARY} {section}", f".temp {temp}",
+    lines = [f"gmid tables {corner}", f".lib {spice.kit_path(spice.COMBINED_LIB)} {section}", f".temp {temp}",
              ".option nopage", "vgn gn 0 0", "vgp gp 0 0", "vdn dn 0 0.9", "vdp dp 0 -0.9"]
 
     # DEVICE ARRAY
