@@ -23,14 +23,18 @@ module duty_monitor #(
   int          falls       [MAX_PERIODS];
   time         rise_offset [MAX_PERIODS];
   time         fall_offset [MAX_PERIODS];
+  real         high_time   [MAX_PERIODS];   // ps high in each period, as the model integrates duty
+  time         last_event = 0;
+  logic        last_value = 1'b0;
 
   // PERIOD ORIGIN
   task automatic clear();
     started = 1'b0;
     for (int p = 0; p < MAX_PERIODS; p++) begin
-      pattern[p] = '0;
-      rises[p]   = 0;
-      falls[p]   = 0;
+      pattern[p]   = '0;
+      rises[p]     = 0;
+      falls[p]     = 0;
+      high_time[p] = 0.0;
     end
   endtask
 
@@ -42,7 +46,22 @@ module duty_monitor #(
       started   = 1'b1;
       t_ref     = $time;
       last_edge = $time - PERIOD;
+      last_event = $time;
+      last_value = duty;
     end
+
+  // HIGH TIME
+  // Every clock edge closes a slice, so no slice crosses a period start.
+  always @(clk or duty) begin
+    if (started && $time > last_event) begin
+      int p;
+      p = (last_event - t_ref) / PERIOD;
+      if (last_value === 1'b1 && p < MAX_PERIODS)
+        high_time[p] += $time - last_event;
+      last_event = $time;
+    end
+    last_value = duty;
+  end
 
   // EDGES
   always @(duty) begin
@@ -152,7 +171,27 @@ module duty_monitor #(
       end
       previous = k;
     end
+
+    // The model sees the mean of duty over two periods, level/64 at every level.
+    for (int p = first; p + 1 < first + periods; p++) begin
+      real seen;
+      seen = mean_duty(p, 2);
+      if (seen - level / 64.0 > 2.0 * TOLERANCE / (2.0 * PERIOD) + 1e-9
+          || level / 64.0 - seen > 2.0 * TOLERANCE / (2.0 * PERIOD) + 1e-9) begin
+        bad++;
+        $display("ERROR %s level %0d periods %0d and %0d: mean duty %.5f, expected %.5f",
+                 label, level, p, p + 1, seen, level / 64.0);
+      end
+    end
   endtask
+
+  function automatic real mean_duty(input int first, input int periods);
+    real sum;
+    sum = 0.0;
+    for (int p = first; p < first + periods; p++)
+      sum += high_time[p];
+    mean_duty = sum / (periods * PERIOD);
+  endfunction
 
 endmodule
 
@@ -180,6 +219,7 @@ module duty_gen_tb;
   int         passed = 0;
   int         failed = 0;
   int         seed   = 11;
+  real        seen_level [16];   // 64 times the mean duty seen at each code
 
   always #(HALF) clk = ~clk;
 
@@ -238,6 +278,7 @@ module duty_gen_tb;
     tally(bad, $sformatf("code %0d kept to the end of its period", old_code));
     gen_mon.check(table_level[new_code], p + 1, 5, "gen", bad);
     tally(bad, $sformatf("code %0d (level %0d)", new_code, table_level[new_code]));
+    seen_level[new_code] = 64.0 * gen_mon.mean_duty(p + 2, 4);
   endtask
 
   initial begin
@@ -263,6 +304,14 @@ module duty_gen_tb;
     // EVERY CODE
     for (int c = 0; c <= 15; c++)
       code_step(c, ((c * 5) % 32) * HALF + 1500);
+    bad = 0;
+    for (int c = 1; c <= 15; c++)
+      if (seen_level[c] <= seen_level[c - 1]) begin
+        bad++;
+        $display("ERROR gen code %0d: level %.2f seen, not above %.2f of code %0d",
+                 c, seen_level[c], seen_level[c - 1], c - 1);
+      end
+    tally(bad, "levels rise with the code");
     code_step(0, 99000);
     code_step(15, 99000);
     code_step(8, 50000);
@@ -316,6 +365,7 @@ module duty_gen_tb;
     $display("unknown outputs after reset: %0d", bad);
     tally(bad, "no unknown output after reset");
     $display("%0d passed, %0d failed", passed, failed);
+    $display("failures = %0d", failed);
     $finish;
   end
 
