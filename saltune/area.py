@@ -9,7 +9,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .spice import PDK_ROOT, ROOT
+from .spice import ROOT, SimulationError, kit_path
 
 # A MOS takes its gate area W x L times this factor, for its source and drain
 # diffusion, contacts and spacing to the next device. Resistor bodies and MIM
@@ -19,7 +19,7 @@ MOS_OVERHEAD = 4.0
 ANALOG_BLOCKS = ("int1", "int2", "nonoverlap", "bias", "vcm_ref")
 DRAWN = {"int2": ROOT / "build/gds/int2.gds"}
 KIT_CELLS = ("sky130_fd_sc_hd__buf_4",)
-LIBERTY = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 SYNTH_LOG = ROOT / "build/logic/synth.log"
 GENERATOR = "duty_gen"
 
@@ -286,11 +286,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--circuits", default=str(ROOT / "circuits"), help="folder of the block subcircuits")
     parser.add_argument("--gds", default=str(DRAWN["int2"]), help="int2's GDS")
-    parser.add_argument("--liberty", default=str(LIBERTY))
+    parser.add_argument("--liberty", default=None, help="default: the tt Liberty under $PDK_ROOT")
     parser.add_argument("--synth-log", default=str(SYNTH_LOG))
     parser.add_argument("--mos-overhead", type=float, default=MOS_OVERHEAD)
     args = parser.parse_args(argv)
     try:
+        if args.liberty is None:
+            args.liberty = str(kit_path(LIBERTY))
         spice_text = "\n".join(path.read_text() for path in sorted(Path(args.circuits).glob("*.spice")))
         if not spice_text:
             raise AreaError(f"no subcircuits in {args.circuits}")
@@ -300,7 +302,7 @@ def main(argv=None):
         drawn = {"int2": drawn_size(args.gds, "int2")}
         rows, factor, total = report(spice_text, Path(args.liberty).read_text(), Path(args.synth_log).read_text(),
                                      drawn, args.mos_overhead)
-    except (AreaError, OSError) as error:
+    except (AreaError, OSError, SimulationError) as error:
         print(f"area: {error}", file=sys.stderr)
         return 1
     print(markdown(rows, factor, total, args.mos_overhead))

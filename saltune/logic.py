@@ -8,7 +8,8 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+# No default folder: an unset PDK_ROOT leaves a path that does not exist, and the run fails on it
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "PDK_ROOT-is-not-set"))
 HD = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd"
 TT_LIBERTY = HD / "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 SLOW_LIBERTY = HD / "lib/sky130_fd_sc_hd__ss_100C_1v60.lib"
@@ -303,7 +304,9 @@ def parse_route(drc_report, route_log):
 
 def flow():
     folder = workdir("duty_flow")
-    flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    if not os.environ.get("FLOW_HOME"):
+        raise BenchError("FLOW_HOME is not set; it must name OpenROAD-flow-scripts' flow folder")
+    flow_home = Path(os.environ["FLOW_HOME"])
     work = folder / "orfs"
     work.mkdir(exist_ok=True)
     start = time.monotonic()

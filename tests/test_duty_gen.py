@@ -8,7 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl" / "duty_gen.sv", ROOT / "rtl" / "duty_gen_tb.sv"]
-HD = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
+HD = Path(os.environ.get("PDK_ROOT", "PDK_ROOT-is-not-set")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
 
 
 def tool(name):
