@@ -31,15 +31,17 @@ sizing: gmid
 	$(PYTHON) -m saltune.sizing | tee build/sizing.txt
 
 # MAIN JOB
-# The whole filter at typical: trimmed cutoff, gain at 500 kHz against 100 kHz,
-# and HD3, with a plot of the sine test.
-sim: venv logic
-	signoff sim signoff/saltune.toml cutoff --corner tt
-	signoff sim signoff/saltune.toml filter_sine --corner tt
-	signoff sim signoff/saltune.toml hd3 --corner tt
-	$(PYTHON) -m saltune.plots build/signoff doc filter_sine
+# The whole filter at tt, 27 C and 1.8 V: the trimmed cutoff, the gain at
+# 500 kHz against 100 kHz and HD3, side by side, and the sine test's plot
+# in build/plots. The cutoff row's other supplies, temperatures and
+# mismatch samples are left to make test.
+SIM_OUT := build/sim/saltune
+sim: venv logic layout
+	signoff sim signoff/saltune.toml cutoff filter_sine hd3 --corner tt --at temp=27 --at vdd=1.8 --samples 0 \
+	  -j 3 --out $(SIM_OUT)
+	$(PYTHON) -m saltune.plots build/sim build/plots filter_sine
 
-# Datasheet plots from a whole signoff run
+# Datasheet plots in doc/ from a whole signoff run
 plots: venv
 	$(PYTHON) -m saltune.plots build/signoff doc
 
@@ -117,3 +119,25 @@ area: venv logic layout
 	$(PYTHON) -m saltune.area
 
 .PHONY: offset step-plot power-blocks area
+
+# MODEL RECORDS
+# The model at each corner's parameters (frequency response at codes 0, 8
+# and 15, and at tt the clock sidebands, a code change and the clock's duty
+# cycle), the transistor points at tt beside it, and the plot of both;
+# recorded in doc/model.md.
+MODEL_OUT := build/records/model
+MODEL_POINTS := build/records/model_points
+model-records: venv logic layout
+	signoff sim benches/model_records.toml model_records --corner tt,ss_cold,ff_hot -j 3 --out $(MODEL_OUT)
+	@for code in 0 8 15; do \
+	  signoff sim benches/model_records.toml filter_sine_code$$code --corner tt --out $(MODEL_POINTS)/code$$code & \
+	done; wait
+	$(MAKE) response-plot
+
+RESPONSE_RUN ?= make model-records
+response-plot: venv
+	$(PYTHON) -m saltune.sheetplots response $(MODEL_OUT)/spec/model_records doc/frequency_response.png \
+	  --points $(wildcard $(MODEL_POINTS)/code*/spec/filter_sine_code*/tt/command.log) \
+	  --caption "Model at each corner's parameters (lines) and transistors at tt (points), int2 extracted; $(RESPONSE_RUN)"
+
+.PHONY: model-records response-plot

@@ -1,10 +1,11 @@
-"""Datasheet records: the output offset over mismatch samples and the plot of
-the step response, from the runs that signoff leaves behind."""
+"""Datasheet records: the output offset over mismatch samples and the plots of
+the step and frequency responses, from the runs that signoff leaves behind."""
 
 import argparse
 import math
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -98,6 +99,66 @@ def step_plot(record, out, caption):
     plt.close(fig)
 
 
+# FREQUENCY RESPONSE
+def read_response(path):
+    """Rows of a model_records response.csv: {(corner, code): (frequencies, gains)}."""
+    path = Path(path)
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].strip() != "corner,code,frequency_hz,gain_db":
+        raise ValueError(f"{path} has no response header")
+    curves = {}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        try:
+            corner, code, frequency, gain = fields[0], int(fields[1]), float(fields[2]), float(fields[3])
+        except (IndexError, ValueError):
+            raise ValueError(f"{path}:{number}: not a response row: {line[:60]!r}") from None
+        if len(fields) != 4 or not (math.isfinite(frequency) and math.isfinite(gain)) or frequency <= 0:
+            raise ValueError(f"{path}:{number}: not a response row: {line[:60]!r}")
+        frequencies, gains = curves.setdefault((corner, code), ([], []))
+        frequencies.append(frequency)
+        gains.append(gain)
+    if not curves:
+        raise ValueError(f"{path} holds no response rows")
+    return curves
+
+
+def transistor_points(log):
+    """Gains at 100 kHz and 500 kHz and the code of a filter_sine run's command.log."""
+    text = Path(log).read_text()
+    values = dict(re.findall(r"^(code|gain_100k_db|gain_500k_db) = ([-\d.eE+]+)$", text, re.MULTILINE))
+    if set(values) != {"code", "gain_100k_db", "gain_500k_db"}:
+        raise ValueError(f"{log} lacks the code or a gain")
+    return int(float(values["code"])), {100e3: float(values["gain_100k_db"]), 500e3: float(values["gain_500k_db"])}
+
+
+def response_plot(records, logs, out, caption):
+    curves = {}
+    for path in sorted(Path(records).glob("*/response.csv")):
+        curves.update(read_response(path))
+    if not curves:
+        raise ValueError(f"no response.csv under {records}")
+    fig, axis = plt.subplots(figsize=(7, 4.2))
+    styles = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
+    colours = {0: "tab:blue", 8: "tab:green", 15: "tab:red"}
+    for (corner, code), (frequencies, gains) in sorted(curves.items()):
+        axis.semilogx([f / 1e3 for f in frequencies], gains, styles.get(corner, "-"),
+                      color=colours.get(code, "black"), label=f"model, code {code}, {corner}")
+    for log in logs:
+        code, points = transistor_points(log)
+        axis.semilogx([f / 1e3 for f in points], list(points.values()), "o", color=colours.get(code, "black"),
+                      markerfacecolor="none", label=f"transistors, code {code}, tt")
+    axis.axhline(3.0, color="grey", linestyle=":", linewidth=0.8)
+    axis.set_xlabel("frequency (kHz)")
+    axis.set_ylabel("gain from the input pins (dB)")
+    axis.set_title("\n".join(textwrap.wrap(caption, 80)), fontsize=8)
+    axis.legend(fontsize=7, ncol=2)
+    axis.grid(True, which="both", alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out, dpi=90)
+    plt.close(fig)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -108,12 +169,19 @@ def main(argv=None):
     step.add_argument("record", help="filter.txt of a filter_step run")
     step.add_argument("out", help="the PNG to write")
     step.add_argument("--caption", required=True, help="title naming the run")
+    response = commands.add_parser("response", help="plot of the model's frequency response")
+    response.add_argument("records", help="the model_records bench's folder, with CORNER/response.csv")
+    response.add_argument("out", help="the PNG to write")
+    response.add_argument("--points", nargs="*", default=[], help="command.log of filter_sine runs")
+    response.add_argument("--caption", required=True, help="title naming the runs")
     args = parser.parse_args(argv)
     try:
         if args.command == "offset":
             print(offset_table(args.folder, args.samples))
-        else:
+        elif args.command == "step":
             step_plot(args.record, args.out, args.caption)
+        else:
+            response_plot(args.records, args.points, args.out, args.caption)
     except (ValueError, OSError) as error:
         print(f"{args.command}: {error}", file=sys.stderr)
         return 1

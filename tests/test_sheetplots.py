@@ -56,3 +56,31 @@ def test_step_plot(tmp_path):
     assert (tmp_path / "step.png").stat().st_size > 1000
     with pytest.raises(ValueError):
         sheetplots.step_plot(tmp_path / "none.txt", tmp_path / "none.png", "test run")
+
+
+def test_response_rows(tmp_path):
+    path = tmp_path / "response.csv"
+    path.write_text("corner,code,frequency_hz,gain_db\ntt,8,50000,6.0\ntt,8,100000,5.99\nss_cold,0,50000,5.9\n")
+    curves = sheetplots.read_response(path)
+    assert curves[("tt", 8)] == ([50000.0, 100000.0], [6.0, 5.99])
+    assert curves[("ss_cold", 0)] == ([50000.0], [5.9])
+
+
+@pytest.mark.parametrize("text", ["", "corner,code,frequency_hz,gain_db\n",
+                                  "corner,code,frequency_hz,gain_db\ntt,8,5e4\n",
+                                  "corner,code,frequency_hz,gain_db\ntt,8,-5e4,6.0\n",
+                                  "freq,gain\n1,2\n"])
+def test_response_rejects_garbled_files(tmp_path, text):
+    path = tmp_path / "response.csv"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        sheetplots.read_response(path)
+
+
+def test_transistor_points(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("code = 8\ngain_100k_db = 5.995\ngain_500k_db = 2.98\nother = 1\n")
+    assert sheetplots.transistor_points(log) == (8, {100e3: 5.995, 500e3: 2.98})
+    log.write_text("code = 8\ngain_100k_db = 5.995\n")
+    with pytest.raises(ValueError):
+        sheetplots.transistor_points(log)
