@@ -368,14 +368,11 @@ def model_records(corner):
     data = modelbench.run_model(workdir / "sidebands", "saltune_model_tb", params, corner.name,
                                 [("CODE", filterdeck.MID_CODE), ("F1", SIDEBAND_HZ), ("AMPLITUDE", 0.2),
                                  ("STOP", stop)])
-    periods = round(8e-6 * SIDEBAND_HZ)
-    fundamental = spectrum.harmonic_amplitude(data["time"], data["vout"], SIDEBAND_HZ, 5e-6, periods)
     for label, centre in (("alternation", 5e6), ("clock", 10e6)):
-        for side, sign in (("low", -1), ("high", +1)):
-            harmonic = round((centre + sign * SIDEBAND_HZ) / SIDEBAND_HZ)
-            amplitude = spectrum.harmonic_amplitude(data["time"], data["vout"], SIDEBAND_HZ, 5e-6, periods,
-                                                    harmonic=harmonic, n_points=16384)
-            say(f"{label}_{side}_dbc", 20 * np.log10(max(amplitude, 1e-300) / fundamental))
+        low, high = spectrum.sidebands_dbc(data["time"], data["vout"], SIDEBAND_HZ, 5e-6, centre,
+                                           n_periods=round(8e-6 * SIDEBAND_HZ))
+        say(f"{label}_low_dbc", low)
+        say(f"{label}_high_dbc", high)
 
     # CODE CHANGE WHILE RUNNING
     # A DC input, so the output should hold its level: the passband gain

@@ -97,6 +97,11 @@ def hd3(folder):
     say("hd3_dbc", spectrum.hd3_dbc(data["time"], data["vout"], frequency, start))
     say("input_hd3_dbc", spectrum.hd3_dbc(data["time"], data["vin"], frequency, start))
     say("out_amplitude_v", spectrum.harmonic_amplitude(data["time"], data["vout"], frequency, start))
+    # The 5 MHz alternation of odd levels and the 10 MHz switching, each +- the tone
+    for label, centre in (("alternation", 5e6), ("clock", 10e6)):
+        low, high = spectrum.sidebands_dbc(data["time"], data["vout"], frequency, start, centre)
+        say(f"{label}_low_dbc", low)
+        say(f"{label}_high_dbc", high)
 
 
 def startup(folder):

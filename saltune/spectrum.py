@@ -71,3 +71,19 @@ def tone_gain_db(t, vin, vout, f, t_start, n_periods):
     if amplitude_in == 0 or amplitude_out == 0:
         raise ValueError(f"input or output carries no tone at {f:g} Hz")
     return float(20 * math.log10(amplitude_out / amplitude_in))
+
+
+def sidebands_dbc(t, v, f0, t_start, centre, n_periods=1, n_points=16384):
+    """Components at centre - f0 and centre + f0 relative to the fundamental
+    (dBc), from a coherent FFT. centre must be a whole multiple of f0."""
+    ratio = centre / f0
+    if not (math.isfinite(ratio) and ratio >= 2 and abs(ratio - round(ratio)) < 1e-9):
+        raise ValueError(f"a centre of {centre:g} Hz is not a whole multiple of {f0:g} Hz above 2 f0")
+    fundamental = harmonic_amplitude(t, v, f0, t_start, n_periods, n_points=n_points)
+    if fundamental == 0:
+        raise ValueError(f"no fundamental at {f0:g} Hz")
+    found = []
+    for harmonic in (round(ratio) - 1, round(ratio) + 1):
+        amplitude = harmonic_amplitude(t, v, f0, t_start, n_periods, harmonic=harmonic, n_points=n_points)
+        found.append(float(20 * math.log10(max(amplitude, 1e-300) / fundamental)))
+    return tuple(found)

@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from saltune import spectrum
 from saltune.spectrum import harmonic_amplitude, hd3_dbc, tone_gain_db
 
 F0 = 125e3
@@ -74,3 +75,23 @@ def test_garbled_record():
         tone_gain_db(t, np.zeros_like(t), tone(t, F0, 0.2), F0, SETTLE, 1)
     with pytest.raises(ValueError, match="n_periods"):
         hd3_dbc(t, tone(t, F0, 0.2), F0, SETTLE, n_periods=1.5)
+
+
+def test_sidebands_read_each_side():
+    f0, start = 125e3, 5e-6
+    t = np.linspace(0, start + 1 / f0, 300001)
+    v = (0.4 * np.sin(2 * np.pi * f0 * t)
+         + 0.4 * 10 ** (-50 / 20) * np.sin(2 * np.pi * (10e6 - f0) * t)
+         + 0.4 * 10 ** (-46 / 20) * np.sin(2 * np.pi * (10e6 + f0) * t))
+    low, high = spectrum.sidebands_dbc(t, v, f0, start, 10e6)
+    assert low == pytest.approx(-50, abs=0.1)
+    assert high == pytest.approx(-46, abs=0.1)
+    quiet = spectrum.sidebands_dbc(t, v, f0, start, 5e6)
+    assert max(quiet) < -100
+
+
+@pytest.mark.parametrize("centre", [10.1e6, 125e3, float("nan")])
+def test_sidebands_need_a_whole_multiple(centre):
+    t = np.linspace(0, 13e-6, 20001)
+    with pytest.raises(ValueError):
+        spectrum.sidebands_dbc(t, np.sin(2 * np.pi * 125e3 * t), 125e3, 5e-6, centre)
