@@ -103,14 +103,14 @@ The points are the transistors at tt from filter_sine at fixed codes (`make mode
 
 The model stays within 0.05 dB of the transistors at all three codes.
 
-At tt and mid code, with the HD3 tone (125 kHz, 0.4 Vpp differential):
+At tt and mid code, with the HD3 tone (125 kHz, 0.4 Vpp differential), the model's sidebands beside the transistors'. The transistors' come from the hd3 bench's own record (`signoff sim signoff/saltune.toml hd3 --corner tt`, int2 extracted), read by `python -m saltune.post hd3` at commit 2a81b8d, which prints them in every hd3 run.
 
-| Figure | Model |
-|---|---|
-| 10 MHz - 125 kHz | -49.9 dBc |
-| 10 MHz + 125 kHz | -49.9 dBc |
-| 5 MHz - 125 kHz (alternation) | -69.8 dBc |
-| 5 MHz + 125 kHz (alternation) | -69.8 dBc |
+| Sideband | Model | Transistors |
+|---|---|---|
+| 10 MHz - 125 kHz | -49.9 dBc | -49.8 dBc |
+| 10 MHz + 125 kHz | -49.9 dBc | -49.9 dBc |
+| 5 MHz - 125 kHz (alternation) | -69.8 dBc | -69.8 dBc |
+| 5 MHz + 125 kHz (alternation) | -69.8 dBc | -69.9 dBc |
 
 A code change while running, with 0.1 V DC at the input: the passband gain does not depend on the code, so the output should hold its level. From code 0 to 15 the output moved by 0.22 mV at most, and from 15 to 0 by 0.17 mV, so the averaged output never left a 1 mV band.
 
