@@ -24,8 +24,13 @@ row says otherwise, and the README's table names the run that made them.
      - blocks code_step
      - Each disconnected pair is parked: a gate on the other phase joins its
        p and n free ends (circuits/sw2r.spice, XK1 and XK2).
-     - sw2r bench (G(n)/G(0) at n = 0, 1, 2, 31, 32 against the ideal ratio,
-       every corner); code_range row.
+     - sw2r_ratio bench (G(n)/G(0) at n = 0, 1, 2, 31, 32 against the ideal
+       ratio); code_range row. No row judges sw2r_ratio, so `signoff run`
+       leaves it out, and `make crossings` and a run by hand cover it.
+       `signoff sim signoff/saltune.toml sw2r_ratio --corner
+       tt,ss_cold,ff_hot -j 3` at commit b4a7481 gave a worst error of
+       2.26, 1.93 and 2.98%, all from R3 and RQ at 31 and 32 half slots,
+       where the dead time takes its share; n = 1 and 2 stay within 0.75%.
    * - 2
      - Parking alone with 32 half slots leaves the best 16-code table at a
        6.96% step.
