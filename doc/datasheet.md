@@ -69,7 +69,7 @@ Every figure below comes from the CI run `bash .ci/run` on a clean clone of comm
 | range_low, cutoff at code 0, 27 C | at most 440 kHz | 256.5 kHz | 325.9 kHz | 429.6 kHz | ff_hot | code_range | int2 extracted |
 | range_high, cutoff at code 15, 27 C | at least 560 kHz | 573.3 kHz | 728.9 kHz | 960.4 kHz | ss_cold | code_range | int2 extracted |
 | code_step, 27 C | at most 7% | 6.08% | 6.13% | 6.13% | tt | code_range | int2 extracted |
-| cutoff_trimmed, -40 and 85 C, 1.7 and 1.9 V | 460 to 540 kHz | 479.3 kHz | 495.8 kHz (27 C, 1.8 V, `make sim`) | 530.5 kHz | ss_cold, -40 C, 1.9 V | cutoff | int2 extracted |
+| cutoff_trimmed, -40 and 85 C, 1.7 and 1.9 V | 460 to 540 kHz | 479.3 kHz | 495.8 kHz (27 C, 1.8 V, `make sim` at commit 92845cf) | 530.5 kHz | ss_cold, -40 C, 1.9 V | cutoff | int2 extracted |
 | cutoff_trimmed_mismatch, 4 samples at tt, -40 and 85 C | 460 to 540 kHz | 478.7 kHz | | 511.4 kHz | 85 C, sample 4 | cutoff | int2 extracted |
 | noise at 100 kHz, estimate from .noise | at most 60 nV/rtHz | 38.6 | 42.5 | 48.5 | ff_hot, trimmed code | noise | int2 extracted |
 | noise_stretch | at most 45 nV/rtHz | 38.6 | 42.5 | 48.5 (missed) | ff_hot, trimmed code | noise | int2 extracted |
