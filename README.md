@@ -39,7 +39,7 @@ Each bracketed resistor is a switched-2R branch (circuits/sw2r.spice). int1 and 
 
 ## Results
 
-int2 is drawn (doc/layout.md, doc/int2_layout.png): 310 x 226 um, int2.area_um2 = 70060. Every figure below comes from the CI run `bash .ci/run` on a clean clone of commit b4a7481 (2026-12-23, 8 cores, empty HOME), which runs pytest (325 tests), `make layout` and `signoff run` on signoff/int2.toml and signoff/saltune.toml at the three locked corners (tt 27 C 1.8 V; ss_cold -40 C 1.7 V with res and cap high; ff_hot 85 C 1.9 V with res and cap low). Both configurations ended SIGNOFF PASS, and the whole run took 1919 s. `signoff run --release` on both configurations in the same clone afterwards also ended SIGNOFF PASS. In signoff/saltune.toml every bench simulates int2's extraction (Magic, capacitance only) and every other block as its schematic (transistor-level SPICE with junction areas and estimated wire loads); signoff's own table calls that "met on the schematic", since the other blocks are not drawn. pm_int2 comes from signoff/int2.toml, with int2 extracted and int1 as schematic. CPU time is the sum over the bench's runs as the command benches print it; the plain decks print none.
+int2 is drawn (doc/layout.md, doc/int2_layout.png): 310 x 226 um, int2.area_um2 = 70060. Every figure below comes from the CI run `bash .ci/run` on a clean clone of commit b4a7481 (2026-12-23, 8 cores, empty HOME), which runs pytest (325 tests), `make layout` and `signoff run` on signoff/int2.toml and signoff/saltune.toml at the three locked corners (tt 27 C 1.8 V; ss_cold -40 C 1.7 V with res and cap high; ff_hot 85 C 1.9 V with res and cap low). Both configurations ended SIGNOFF PASS, and the whole run took 1919 s. `signoff run --release` on both configurations in the same clone afterwards also ended SIGNOFF PASS. A second CI run on a clean clone of commit b2e2a70, which changes only docs, gave the same figure in every row and took 2038 s. In signoff/saltune.toml every bench simulates int2's extraction (Magic, capacitance only) and every other block as its schematic (transistor-level SPICE with junction areas and estimated wire loads); signoff's own table calls that "met on the schematic", since the other blocks are not drawn. pm_int2 comes from signoff/int2.toml, with int2 extracted and int1 as schematic. CPU time is the sum over the bench's runs as the command benches print it; the plain decks print none.
 
 | Row | Limit | Worst figure | Where | Netlist | Bench | CPU |
 |---|---|---|---|---|---|---|
