@@ -10,16 +10,12 @@ import numpy as np
 
 from . import biquad, edges, filterdeck, fixture, levels, loopbench, modelbench, rampslope, spectrum, spice, trim
 from . import noise as noise_sum
-from .post import NORMAL_FROM
+from .post import NORMAL_FROM, say
 
 TARGET = 500e3
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
 CODES = 16
-
-
-def say(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
 
 
 def trimmed(corner):
@@ -357,8 +353,8 @@ def model_records(corner):
         say(f"code{code}_gain_100k_db", gains[1])
         say(f"code{code}_gain_500k_db", gains[9])
         say(f"code{code}_f3db_khz", f3db / 1e3)
-        say(f"code{code}_biquad_f3db_khz", biquad.f3db(*(modelbench.averaged_rates(params, table[code], losses)[b]
-                                                         for b in ("r3", "rq", "r2"))) / 1e3)
+        rates = modelbench.averaged_rates(params, table[code], losses)
+        say(f"code{code}_biquad_f3db_khz", biquad.f3db(rates["r3"], rates["rq"], rates["r2"]) / 1e3)
     (corner.workdir / "response.csv").write_text("\n".join(rows) + "\n")
     if corner.name != "tt":
         return

@@ -2,7 +2,6 @@
 and the model's runs in Icarus."""
 
 import math
-import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -11,10 +10,7 @@ import numpy as np
 
 from . import biquad, filterdeck, fixture, noise, rampslope, spice, spectrum, wrdata
 
-MODEL_SOURCES = [spice.ROOT / "rtl/duty_gen.sv", spice.ROOT / "model/saltune_model.sv",
-                 spice.ROOT / "model/saltune_model_tb.sv"]
-BRANCHES = ("rin", "r3", "rq", "r2")
-SUMMING = {"int1": ("rin", "r3", "rq"), "int2": ("r2",)}
+MODEL_SOURCES = [spice.ROOT / "rtl/duty_gen.sv", spice.ROOT / "model/saltune_model.sv"]
 TONE_HZ = 500e3
 
 
@@ -45,7 +41,7 @@ def cint_farads(corner):
 
 # OPEN-LOOP OP-AMP
 
-def _branch(name, level, instance, inputs, outputs, tag):
+def _branch(level, instance, inputs, outputs, tag):
     ends = [f"{tag}e{side}" for side in ("1p", "1n", "2p", "2n")]
     sizes = rampslope._branch_sizes(level, instance)
     lines = [f"X{tag} {inputs[0]} {inputs[1]} {outputs[0]} {outputs[1]} {' '.join(ends)} "
@@ -99,9 +95,9 @@ def openloop_deck(corner, integrator):
         f"CLN outn 0 {OUTPUT_FARADS[integrator]:g}",
     ]
     for index, (level, instance) in enumerate(SUMMING_BRANCHES[integrator]):
-        lines += _branch(instance, level, instance, ("far", "far"), ("sm", "sp"), f"s{index}")
+        lines += _branch(level, instance, ("far", "far"), ("sm", "sp"), f"s{index}")
     for index, (level, instance) in enumerate(OUTPUT_BRANCHES[integrator]):
-        lines += _branch(instance, level, instance, ("outp", "outn"), ("far", "far"), f"o{index}")
+        lines += _branch(level, instance, ("outp", "outn"), ("far", "far"), f"o{index}")
     lines += [
         f".nodeset v(outp)={vcm:g} v(outn)={vcm:g}",
         ".control",
@@ -159,7 +155,7 @@ def openloop(corner, integrator):
     workdir = corner.workdir / f"model_openloop_{integrator}"
     spice.run(openloop_deck(corner, integrator), workdir, "openloop")
     data = wrdata.read_wrdata(workdir / "openloop.txt")
-    frequency = np.real(data["frequency"]) if "frequency" in data else np.real(data["time"])
+    frequency = np.real(data["frequency"])
     found = fit_two_poles(frequency, data["gain"])
     # The input pair's Miller capacitance falls with frequency, so the
     # summing node's capacitance is read at the tone that the model runs.
@@ -173,13 +169,17 @@ def openloop(corner, integrator):
 # MODEL RUNS
 
 STEP_PS = 10
-SOURCE_OHMS = fixture.SOURCE_OHMS
 PARAMETER_ORDER = ["C1", "CX1", "C2", "CX2", "A0_1", "GBW_1", "P2_1", "A0_2", "GBW_2", "P2_2",
                    "GIN_R1", "GIN_R2", "G3_R1", "G3_R2", "GQ_R1", "GQ_R2", "G2_R1", "G2_R2",
                    "GAP1", "GAP2", "RS"]
 # model parameter of each branch's conductance on R1 and on R2
 CONDUCTANCE = {"rin": ("GIN_R1", "GIN_R2"), "r3": ("G3_R1", "G3_R2"), "rq": ("GQ_R1", "GQ_R2"),
                "r2": ("G2_R1", "G2_R2")}
+
+
+def capacitance(params):
+    """Integrating capacitance of the integrator that each branch feeds."""
+    return {"rin": params["C1"], "r3": params["C1"], "rq": params["C1"], "r2": params["C2"]}
 
 
 def params_header(params, corner_name, step_ps=STEP_PS):
@@ -210,7 +210,7 @@ def run_model(workdir, testbench, params, corner_name, overrides=(), record="mod
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "saltune_params.svh").write_text(params_header(params, corner_name, step_ps))
     image = workdir / f"{testbench}.vvp"
-    sources = MODEL_SOURCES[:2] + [spice.ROOT / "model" / f"{testbench}.sv"]
+    sources = MODEL_SOURCES + [spice.ROOT / "model" / f"{testbench}.sv"]
     command = [_tool("iverilog"), "-g2012", "-I", str(workdir), "-s", testbench, "-o", str(image)]
     command += [f"-P{testbench}.{name}={value}" for name, value in overrides]
     compiled = subprocess.run(command + [str(path) for path in sources], capture_output=True, text=True)
@@ -252,10 +252,10 @@ def calibrate(workdir, params, measured, corner_name, rounds=3):
     source resistance and the parked resistors, so the slopes are matched
     by iteration, starting from G = C x rate."""
     params = dict(params)
-    capacitance = {"rin": params["C1"], "r3": params["C1"], "rq": params["C1"], "r2": params["C2"]}
+    farads = capacitance(params)
     for branch, (on_r1, on_r2) in CONDUCTANCE.items():
-        params[on_r1] = measured[64][branch] * capacitance[branch]
-        params[on_r2] = measured[0][branch] * capacitance[branch]
+        params[on_r1] = measured[64][branch] * farads[branch]
+        params[on_r2] = measured[0][branch] * farads[branch]
     worst = None
     for round_number in range(rounds):
         worst = 0.0
@@ -304,8 +304,8 @@ def averaged_rates(params, level, losses):
     """G/C of each branch averaged over the period at a level, with the
     share that each phase loses to the dead time."""
     on_r1, on_r2, _ = noise.duty_weights(level, losses)
-    capacitance = {"rin": params["C1"], "r3": params["C1"], "rq": params["C1"], "r2": params["C2"]}
-    return {branch: (on_r1 * params[names[0]] + on_r2 * params[names[1]]) / capacitance[branch]
+    farads = capacitance(params)
+    return {branch: (on_r1 * params[names[0]] + on_r2 * params[names[1]]) / farads[branch]
             for branch, names in CONDUCTANCE.items()}
 
 
