@@ -1,0 +1,83 @@
+import math
+
+import numpy as np
+import pytest
+
+from saltune import alias
+
+START, WINDOW = 3e-6, 20e-6
+TONES = {50e3: (0.4, 0.3), 450e3: (0.02, -1.1), 9.95e6: (0.05, 2.0), 40.35e6: (0.001, 0.5)}
+
+
+def uneven_times(stop, points, seed=5):
+    """Variable steps with a repeated point now and then, as ngspice writes
+    them at breakpoints."""
+    rng = np.random.default_rng(seed)
+    t = np.concatenate(([0.0], np.cumsum(rng.uniform(0.2, 1.8, points)) * stop / points))
+    t[-1] = stop
+    repeats = rng.choice(np.arange(1, points), 50, replace=False)
+    return np.sort(np.concatenate((t, t[repeats])))
+
+
+def signal(t, scale=1.0):
+    return 0.9 + sum(scale * a * np.cos(2 * math.pi * f * t + phase) for f, (a, phase) in TONES.items())
+
+
+@pytest.fixture(scope="module")
+def record():
+    t = uneven_times(START + WINDOW + 1e-6, 200000)
+    return t, signal(t)
+
+
+def test_each_tone(record):
+    t, v = record
+    for frequency, (size, phase) in TONES.items():
+        found = alias.amplitude(t, v, frequency, START, START + WINDOW, tones=TONES)
+        assert abs(found) == pytest.approx(size, rel=2e-3)
+        assert np.angle(found) == pytest.approx(phase, abs=2e-3)
+
+
+def test_twice_the_amplitude(record):
+    t, v = record
+    single = alias.peak(t, v, 9.95e6, START, START + WINDOW, tones=TONES)
+    double = alias.peak(t, signal(t, 2.0), 9.95e6, START, START + WINDOW, tones=TONES)
+    assert 20 * math.log10(double / single) == pytest.approx(6.02, abs=0.01)
+    assert alias.fold_db(0.05, 2e-3, 0.05, 0.1) - alias.fold_db(0.05, 4e-3, 0.05, 0.1) == pytest.approx(6.02, abs=0.01)
+
+
+def test_fold_figure():
+    assert alias.fold_db(0.05, 0.001, 0.05, 0.1) == pytest.approx(40.0)
+    with pytest.raises(ValueError, match="positive"):
+        alias.fold_db(0.05, 0.0, 0.05, 0.1)
+
+
+def test_blocker():
+    blocker = alias.Blocker("fclk", 10e6, -50e3)
+    assert blocker.frequency == pytest.approx(9.95e6)
+    assert blocker.fold_bin(WINDOW) == 1
+
+
+def test_products():
+    odd = [9.95e6, 20.15e6, 29.75e6, 40.35e6, 5.45e6]
+    assert alias.collisions(odd, [50e3, 150e3, 250e3, 350e3, 450e3], 5e6) == []
+    even = [9.9e6, 20.2e6, 29.7e6, 40.4e6, 5.5e6]
+    assert (9.9e6, 20.2e6, -1, 300e3) in alias.collisions(even, [100e3, 200e3, 300e3, 400e3, 500e3], 5e6)
+
+
+def test_garbled_input(record):
+    t, v = record
+    stop = START + WINDOW
+    bad = v.copy()
+    bad[1000] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        alias.amplitude(t, bad, 50e3, START, stop)
+    with pytest.raises(ValueError, match="monotonic"):
+        alias.amplitude(t[::-1], v, 50e3, START, stop)
+    with pytest.raises(ValueError, match="whole number"):
+        alias.amplitude(t, v, 50e3, START, stop - 1e-9)
+    with pytest.raises(ValueError, match="whole number"):
+        alias.amplitude(t, v, 50e3, START, stop, tones=[9.97e6])
+    with pytest.raises(ValueError, match="outside the record"):
+        alias.amplitude(t, v, 50e3, START + 2e-6, stop + 2e-6)
+    with pytest.raises(ValueError, match="points per period"):
+        alias.amplitude(t[::50], v[::50], 50e3, START, stop, tones=[40.35e6])
