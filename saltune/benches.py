@@ -8,7 +8,7 @@ import time
 
 import numpy as np
 
-from . import biquad, edges, filterdeck, fixture, levels, loopbench, modelbench, rampslope, spectrum, spice, trim
+from . import alias, biquad, edges, filterdeck, fixture, levels, loopbench, modelbench, rampslope, spectrum, spice, trim
 from . import noise as noise_sum
 from .post import NORMAL_FROM, say
 
@@ -421,7 +421,87 @@ def ramp_load(corner):
     say("max_change_pct", worst)
 
 
-BENCHES = {"code_range": code_range, "cutoff": cutoff, "filter_sine": filter_sine,
+# ALIAS
+# One blocker near each line of the input branch's conductance, each folding
+# onto an odd multiple of 50 kHz in a 20 us window. A sum or difference of
+# two tones of a run is then an even multiple, and so is any fold of it by
+# 5 MHz, so no second-order product meets a fold bin (check_plan refuses a
+# list that breaks this). Third-order products of the 50 mV tones can land
+# there, and hd3 already reads below -100 dBc for one tone of 0.2 V.
+ALIAS_BLOCKERS = (
+    alias.Blocker("fclk", 10e6, -50e3),
+    alias.Blocker("2fclk", 20e6, 150e3),
+    alias.Blocker("3fclk", 30e6, -250e3),
+    alias.Blocker("4fclk", 40e6, 350e3),
+    alias.Blocker("5mhz", 5e6, 450e3),
+)
+ALIAS_WORST_OF = ("fclk", "2fclk", "3fclk", "5mhz")
+ALIAS_LINES_HZ = 5e6        # odd levels repeat every two periods
+ALIAS_AMPLITUDE = 0.05      # peak, differential, each tone
+ALIAS_START, ALIAS_WINDOW = 3e-6, 20e-6
+ALIAS_PRODUCT_BINS = tuple(round(n / ALIAS_WINDOW) for n in range(2, 11, 2))    # 100 to 500 kHz
+
+
+def _switching_periods(data, vdd, start, stop):
+    """Rising edges of the duty line in [start, stop)."""
+    high = data["duty_line"] > vdd / 2
+    rises = data["time"][1:][~high[:-1] & high[1:]]
+    return int(np.count_nonzero((rises >= start) & (rises < stop)))
+
+
+def alias_folds(corner):
+    """Input blockers folded into the band by the switched branches, against
+    the in-band response at each fold frequency, at the trimmed code."""
+    alias.check_plan(ALIAS_BLOCKERS, ALIAS_LINES_HZ, ALIAS_WINDOW)
+    code, _ = trimmed(corner)
+    level = code_table()[code]
+    start, stop = ALIAS_START, ALIAS_START + ALIAS_WINDOW
+    vcm = corner.vdd / 2
+    blocked_tones = [blocker.frequency for blocker in ALIAS_BLOCKERS]
+    reference_tones = [blocker.fold_hz for blocker in ALIAS_BLOCKERS]
+    runs = {}
+    for name, tones in (("blockers", blocked_tones), ("reference", reference_tones)):
+        sources = filterdeck.sine_sources(vcm, tones, ALIAS_AMPLITUDE)
+        runs[name] = filterdeck.run(corner, code, sources, stop, f"alias_{name}",
+                                    probes=[("duty_line", "v(duty)")], saves=["v(duty)"])
+
+        # A generator that never started leaves the branches unswitched and
+        # the folds at the numerical floor, which would read as a pass.
+        periods = _switching_periods(runs[name], corner.vdd, start, stop)
+        expected = 0 if level in (0, 64) else round(ALIAS_WINDOW / fixture.PERIOD)
+        if abs(periods - expected) > 1:
+            raise RuntimeError(f"the duty line rose {periods} times in the {name} run's window at "
+                               f"level {level}, not {expected}")
+
+    blocked, reference = runs["blockers"], runs["reference"]
+    say("code", code)
+    worst = np.inf
+    inputs, gains = [], []
+    for blocker in ALIAS_BLOCKERS:
+        fold = blocker.fold_hz
+        blocker_in = alias.peak(blocked["time"], blocked["vin"], blocker.frequency, start, stop, blocked_tones)
+        fold_out = alias.peak(blocked["time"], blocked["vout"], fold, start, stop, blocked_tones)
+        reference_in = alias.peak(reference["time"], reference["vin"], fold, start, stop, reference_tones)
+        reference_out = alias.peak(reference["time"], reference["vout"], fold, start, stop, reference_tones)
+        figure = alias.fold_db(blocker_in, fold_out, reference_in, reference_out)
+        inputs.append(blocker_in)
+        gains.append(reference_out / reference_in)
+        say(f"fold_{blocker.label}_khz", fold / 1e3)
+        say(f"gain_{blocker.label}_db", 20 * np.log10(reference_out / reference_in))
+        say(f"fold_{blocker.label}_db", figure)
+        if blocker.label in ALIAS_WORST_OF:
+            worst = min(worst, figure)
+
+    # Largest second-order product, against the in-band response at the
+    # lowest fold, to show that the odd fold bins need no correction.
+    product = max(alias.peak(blocked["time"], blocked["vout"], frequency, start, stop, blocked_tones)
+                  for frequency in ALIAS_PRODUCT_BINS)
+    lowest = int(np.argmin(reference_tones))
+    say("products_db", -20 * np.log10(product / max(inputs) / gains[lowest]))
+    say("worst_db", worst)
+
+
+BENCHES = {"alias": alias_folds, "code_range": code_range, "cutoff": cutoff, "filter_sine": filter_sine,
            "loop": loop, "int2_loop": int2_loop, "sw2r_ratio": sw2r_ratio,
            "noise": noise, "level_cutoffs": level_cutoffs, "ramp_load": ramp_load,
            "int1_edges": int1_edges,

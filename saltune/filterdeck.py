@@ -51,6 +51,21 @@ def run(corner, code, sources, stop, name, **options):
     return wrdata.read_wrdata(workdir / "filter.txt")
 
 
+def sine_sources(vcm, frequencies, amplitude):
+    """One SIN source per tone and side, stacked in series into inp_s and
+    inn_s, each tone at amplitude peak, differential."""
+    half = amplitude / 2
+    lines = []
+    for side, sign in (("p", 1), ("n", -1)):
+        below = "0"
+        for number, frequency in enumerate(frequencies, start=1):
+            above = f"in{side}_s" if number == len(frequencies) else f"in{side}_t{number}"
+            offset = f"{vcm:g}" if number == 1 else "0"
+            lines.append(f"VS{side.upper()}{number} {above} {below} SIN({offset} {sign * half:g} {frequency:.9g})")
+            below = above
+    return lines
+
+
 def sine_gains(corner, code):
     """Gain (dB) at 100 kHz and 500 kHz, both tones at once, over one 10 us
     window after 3 us."""

@@ -1,9 +1,10 @@
 import math
+import types
 
 import numpy as np
 import pytest
 
-from saltune import alias
+from saltune import alias, benches
 
 START, WINDOW = 3e-6, 20e-6
 TONES = {50e3: (0.4, 0.3), 450e3: (0.02, -1.1), 9.95e6: (0.05, 2.0), 40.35e6: (0.001, 0.5)}
@@ -13,8 +14,8 @@ def uneven_times(stop, points, seed=5):
     """Variable steps with a repeated point now and then, as ngspice writes
     them at breakpoints."""
     rng = np.random.default_rng(seed)
-    t = np.concatenate(([0.0], np.cumsum(rng.uniform(0.2, 1.8, points)) * stop / points))
-    t[-1] = stop
+    steps = rng.uniform(0.2, 1.8, points)
+    t = np.concatenate(([0.0], np.cumsum(steps))) * stop / steps.sum()
     repeats = rng.choice(np.arange(1, points), 50, replace=False)
     return np.sort(np.concatenate((t, t[repeats])))
 
@@ -81,3 +82,56 @@ def test_garbled_input(record):
         alias.amplitude(t, v, 50e3, START + 2e-6, stop + 2e-6)
     with pytest.raises(ValueError, match="points per period"):
         alias.amplitude(t[::50], v[::50], 50e3, START, stop, tones=[40.35e6])
+
+
+# BENCH ON SYNTHETIC RUNS
+
+FOLDS_DB = {"fclk": 12.0, "2fclk": 25.0, "3fclk": 33.0, "4fclk": 30.0, "5mhz": 38.0}
+
+
+def fake_run(stuck=False):
+    def run(corner, code, sources, stop, name, **options):
+        t = uneven_times(stop, 120000)
+        blockers = name.endswith("blockers")
+        vin = np.zeros_like(t)
+        vout = np.zeros_like(t)
+        for blocker in benches.ALIAS_BLOCKERS:
+            fold = 2 * math.pi * blocker.fold_hz * t
+            if blockers:
+                vin += 0.05 * np.cos(2 * math.pi * blocker.frequency * t)
+                vout += 0.1 * 10 ** (-FOLDS_DB[blocker.label] / 20) * np.cos(fold + 0.4)
+            else:
+                vin += 0.05 * np.cos(fold)
+                vout += 0.1 * np.cos(fold - 0.3)
+        duty = np.zeros_like(t) if stuck else 1.8 * ((t % 100e-9) < 42e-9)
+        return {"time": t, "vin": vin, "vout": vout, "duty_line": duty}
+    return run
+
+
+@pytest.fixture
+def bench(monkeypatch):
+    monkeypatch.setattr(benches, "trimmed", lambda corner: (8, {}))
+    monkeypatch.setattr(benches.spice, "Corner", lambda: types.SimpleNamespace(vdd=1.8))
+    return monkeypatch
+
+
+def test_bench_figures(bench, capsys):
+    bench.setattr(benches.filterdeck, "run", fake_run())
+    assert benches.main(["alias"]) == 0
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    for label, expected in FOLDS_DB.items():
+        assert figures[f"fold_{label}_db"] == pytest.approx(expected, abs=0.01)
+    assert figures["worst_db"] == pytest.approx(12.0, abs=0.01)
+    assert figures["fold_5mhz_khz"] == pytest.approx(450)
+
+
+def test_bench_fails(bench, capsys):
+    bench.setattr(benches.filterdeck, "run", fake_run(stuck=True))
+    assert benches.main(["alias"]) == 1
+    assert "duty line" in capsys.readouterr().err
+
+    def crash(*args, **options):
+        raise benches.spice.SimulationError("ngspice exited with 1")
+    bench.setattr(benches.filterdeck, "run", crash)
+    assert benches.main(["alias"]) == 1
