@@ -68,7 +68,7 @@ int2 is drawn (doc/layout.md, doc/int2_layout.png): 310 x 226 um, int2.area_um2 
 | restart (project row) | at most 5 us | 0.56 us | ff_hot | int2 extracted | restart (deck) | |
 | gate_ron (project row) | at most 1% of R1 | 0.71% | ss_cold | int2 extracted | sw2r (deck) | |
 
-The four planted faults were each caught in the same run: the Miller capacitors ahead of their nulling resistors by pm_opamp, int1's R3 and RQ inputs swapped at the top level by model_gain, a register without reset in the generator by logic_reset (all three in signoff/saltune.toml), and a missing via in int2's R1 by int2's LVS. int2's own run passed DRC in the KLayout and Magic decks and LVS. The only items in signoff/pending are the project's own rows noise_stretch and startup_detect_margin, each with its analysis and recorded attempts (doc/corners.md, doc/failures/startup-detect-margin.md).
+The four planted faults were each caught in the same run: the Miller capacitors ahead of their nulling resistors by pm_opamp, int1's R3 and RQ inputs swapped at the top level by model_gain, a register without reset in the generator by logic_reset (all three in signoff/saltune.toml), and a missing via in int2's R1 by int2's LVS. int2's own run passed DRC in the KLayout and Magic decks and LVS. The only items in signoff/pending are the project's own rows noise_stretch and startup_detect_margin, each with its analysis and recorded attempts (doc/corners.md, doc/failures/startup-detect-margin.md). Since that run, the project rows alias and alias_mismatch (input blockers folded into the band, at least 40 dB below the in-band response) have been added and are open on signoff/pending: the branches fold a blocker near 10 MHz to 12.2 dB below it at tt (int2 extracted, doc/alias.md, outside CI).
 
 Other figures printed by the same run:
 
@@ -79,7 +79,7 @@ Other figures printed by the same run:
 - power: 3.28 mW analog and 0.07 mW for the generator as kit-cell transistors.
 - duty_flow: 126 cells and 1112 um^2 of cells in a 58 x 58 um core (doc/logic.md).
 
-The datasheet (doc/datasheet.md) gives every row with its minimum, typical and maximum, the ports, the trim, power by block, area, output offset and the known limits. Records outside CI: the model at three corners (doc/model.md), the crossings of the ranges (doc/crossings.md), the code table (doc/level_table.md), noise, 15 against 20 pF and the mid-step trim (doc/corners.md), int1's load (doc/int1_output.md), the mismatch of the start-up detect (doc/mismatch.md), output offset (doc/offset.md), power by block (doc/power.md) and area (doc/area.md).
+The datasheet (doc/datasheet.md) gives every row with its minimum, typical and maximum, the ports, the trim, power by block, area, output offset and the known limits. Records outside CI: the model at three corners (doc/model.md), the crossings of the ranges (doc/crossings.md), the code table (doc/level_table.md), noise, 15 against 20 pF and the mid-step trim (doc/corners.md), int1's load (doc/int1_output.md), the mismatch of the start-up detect (doc/mismatch.md), output offset (doc/offset.md), power by block (doc/power.md), area (doc/area.md) and blocker folding (doc/alias.md).
 
 ![Code range](doc/code_range.png)
 

@@ -1,6 +1,6 @@
 # Benches
 
-Every bench that needs no search is a plain ngspice deck in this folder. signoff runs them through the [[bench]] entries of signoff/saltune.toml (and benches/records.toml, benches/crossings.toml), drops their kit and cell lines, and puts its own corner, models and cells in their place. A `post` script then reads what the deck wrote in the run's folder and prints the figures that need Python. The searches (code_range, cutoff, filter_sine, noise at the trimmed code, sw2r_ratio, level_cutoffs, ramp_load, int1_edges) and the loop benches stay command benches in saltune/benches.py.
+Every bench that needs no search is a plain ngspice deck in this folder. signoff runs them through the [[bench]] entries of signoff/saltune.toml (and benches/records.toml, benches/crossings.toml), drops their kit and cell lines, and puts its own corner, models and cells in their place. A `post` script then reads what the deck wrote in the run's folder and prints the figures that need Python. The searches (code_range, cutoff, filter_sine, noise at the trimmed code, sw2r_ratio, level_cutoffs, ramp_load, int1_edges), alias, which trims first, and the loop benches stay command benches in saltune/benches.py.
 
 ## Decks
 
@@ -17,6 +17,12 @@ Every bench that needs no search is a plain ngspice deck in this folder. signoff
 The whole-filter decks write filter.txt (input and output differences, the common modes against vcm, int1's difference and both start-up lines) and times.txt (the deck's own times, which the post script reads so that no time is written twice). A whole-filter transient costs about 20 CPU s per simulated microsecond. sw2r.sp carries the gate widths and unit lengths of XRIN, XR3 and XRQ of circuits/int1.spice; tests/test_bench_decks.py fails when the two disagree.
 
 The decks under blocks/ are the block benches of the design phase, run by hand only.
+
+## Command benches with whole-filter runs
+
+| bench | what it runs | figures |
+|---|---|---|
+| alias | the trim at 27 C and 1.8 V, then two 23 us runs at the trimmed code, one with blockers at 9.95, 20.15, 29.75, 40.35 and 5.45 MHz and one with in-band tones at their folds (50, 150, 250, 350 and 450 kHz), each tone 50 mV differential peak, read over 20 us after 3 us (doc/alias.md) | code, fold_LABEL_khz, gain_LABEL_db, fold_LABEL_db, products_db, worst_db |
 
 ## Include files
 
