@@ -141,3 +141,18 @@ response-plot: venv
 	  --caption "Model at each corner's parameters (lines) and transistors at tt (points), int2 extracted; $(RESPONSE_RUN)"
 
 .PHONY: model-records response-plot
+
+# BENCH PROFILE
+# One run of every simulated bench of CI at tt, 27 C and 1.8 V, side by
+# side, and the table of their CPU, time points per switching period and
+# matrix load share (benches/README.md).
+PROFILE_OUT := build/records/profile
+PROFILE_BENCHES := alias code_range cutoff model noise filter_sine hd3 startup restart filter_step power loop sw2r
+profile: venv logic layout
+	signoff sim signoff/saltune.toml $(PROFILE_BENCHES) --corner tt --at temp=27 --at vdd=1.8 --samples 0 \
+	  -j 8 --out $(PROFILE_OUT)/saltune
+	signoff sim signoff/int2.toml int2_loop --corner tt --out $(PROFILE_OUT)/int2
+	$(PYTHON) -m saltune.profile $(PROFILE_OUT)/saltune/spec $(PROFILE_BENCHES) --point tt
+	$(PYTHON) -m saltune.profile $(PROFILE_OUT)/int2/spec int2_loop --point tt | tail -n 1
+
+.PHONY: profile

@@ -39,5 +39,8 @@ let stup2 = v(xdut.x2.stup)
 wrdata filter.txt vin vout cmout cmbp dbp stup1 stup2
 echo step_at = $&step_at > times.txt
 echo stop_time = $&stop_time >> times.txt
+
+* RUN STATISTICS
+rusage all
 .endc
 .end

@@ -42,5 +42,8 @@ wrdata filter.txt vin vout cmout cmbp dbp stup1 stup2
 echo frequency = $&frequency > times.txt
 echo window_start = $&window_start >> times.txt
 echo stop_time = $&stop_time >> times.txt
+
+* RUN STATISTICS
+rusage all
 .endc
 .end

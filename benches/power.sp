@@ -45,5 +45,8 @@ let logic_mw = -logic_a * supply * 1e3
 let power_mw = analog_mw + logic_mw
 let p1_width_ns = (duty_low - duty_high) * 1e9
 print power_mw analog_mw logic_mw p1_width_ns
+
+* RUN STATISTICS
+rusage all
 .endc
 .end

@@ -41,5 +41,8 @@ wrdata filter.txt vin vout cmout cmbp dbp stup1 stup2
 echo hold_at = $&hold_at > times.txt
 echo release_at = $&release_at >> times.txt
 echo stop_time = $&stop_time >> times.txt
+
+* RUN STATISTICS
+rusage all
 .endc
 .end

@@ -43,5 +43,8 @@ let stup2 = v(xdut.x2.stup)
 wrdata filter.txt vin vout cmout cmbp dbp stup1 stup2
 echo ramp_start = $&ramp_start > times.txt
 echo stop_time = $&stop_time >> times.txt
+
+* RUN STATISTICS
+rusage all
 .endc
 .end

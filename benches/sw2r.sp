@@ -74,5 +74,8 @@ let ron_rq_pct_r1 = 100 * ron_rq_ohm * i(verq)
 let worst = (ron_rin_pct_r1 + ron_r3_pct_r1 + abs(ron_rin_pct_r1 - ron_r3_pct_r1)) / 2
 let ron_pct_r1 = (worst + ron_rq_pct_r1 + abs(worst - ron_rq_pct_r1)) / 2
 print ron_rin_ohm ron_rin_pct_r1 ron_r3_ohm ron_r3_pct_r1 ron_rq_ohm ron_rq_pct_r1 ron_pct_r1
+
+* RUN STATISTICS
+rusage all
 .endc
 .end

@@ -115,11 +115,23 @@ def has_nets(path, name, nets):
     return all(net.lower() in words for net in nets)
 
 
+def with_usage(deck):
+    """The deck with ngspice's run statistics printed at the end of its
+    control section, for the bench profile."""
+    lines = deck.splitlines()
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if not ends:
+        return deck
+    lines.insert(ends[-1], "rusage all")
+    return "\n".join(lines) + "\n"
+
+
 def run(deck, workdir, name):
     """Write and run one deck in batch mode; return the log text.
 
     A non-zero exit, a fatal line in the log or a missing output voids the run.
     """
+    deck = with_usage(deck)
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
