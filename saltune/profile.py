@@ -10,12 +10,18 @@ from .spice import measures
 
 PERIOD = 100e-9
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+# ngspice takes every figure but the elapsed one from getrusage, so they are
+# CPU seconds and do not grow on a loaded machine.
 USAGE = {
     "elapsed_s": r"Total elapsed time \(seconds\)",
+    "reading_s": r"Netlist loading time",
+    "expansion_s": r"Subckt and Param expansion time",
+    "parsing_s": r"Netlist parsing time",
     "analysis_s": r"Total analysis time \(seconds\)",
     "load_s": r"Matrix load time",
     "accepted": r"Accepted timepoints",
 }
+CPU_PARTS = ("reading_s", "expansion_s", "parsing_s", "analysis_s")
 
 
 def spice_number(word):
@@ -69,18 +75,19 @@ def bench_profile(folder):
                   if path.with_suffix(".sp").exists() and path.name != "command.log")
     if not logs:
         raise ValueError(f"{folder} holds no ngspice run")
-    total = {"runs": 0, "elapsed_s": 0.0, "analysis_s": 0.0, "load_s": 0.0, "accepted": 0, "periods": 0.0}
+    total = {"runs": 0, "spice_cpu_s": 0.0, "analysis_s": 0.0, "load_s": 0.0, "accepted": 0, "periods": 0.0}
     for log in logs:
         run = run_profile(log)
         total["runs"] += 1
-        for key in ("elapsed_s", "analysis_s", "load_s"):
+        total["spice_cpu_s"] += sum(run[key] for key in CPU_PARTS)
+        for key in ("analysis_s", "load_s"):
             total[key] += run[key]
         if run["simulated_s"]:
             total["accepted"] += run["accepted"]
             total["periods"] += run["simulated_s"] / PERIOD
     command = folder / "command.log"
     printed = measures(command.read_text()) if command.exists() else {}
-    total["cpu_s"] = printed.get("cpu_s", total["elapsed_s"])
+    total["cpu_s"] = printed.get("cpu_s", total["spice_cpu_s"])
     return total
 
 

@@ -6,6 +6,9 @@ from saltune import profile, spice
 USAGE = """No. of Data Rows : 1125
 Total elapsed time (seconds) = 12.5
 Stack = 0 bytes.
+Netlist loading time = 0.25
+Subckt and Param expansion time = 1
+Netlist parsing time = 0.25
 Total iterations = 2251
 Accepted timepoints = 4000
 Rejected timepoints = 12
@@ -22,7 +25,8 @@ def write_run(folder, name, deck, log=USAGE):
 
 
 def test_usage_reads_the_statistics():
-    assert profile.usage(USAGE) == {"elapsed_s": 12.5, "analysis_s": 10.0, "load_s": 6.5, "accepted": 4000.0}
+    assert profile.usage(USAGE) == {"elapsed_s": 12.5, "reading_s": 0.25, "expansion_s": 1.0, "parsing_s": 0.25,
+                                    "analysis_s": 10.0, "load_s": 6.5, "accepted": 4000.0}
 
 
 def test_usage_without_statistics_fails():
@@ -58,6 +62,7 @@ def test_bench_profile_sums_runs(tmp_path):
     (point / "command.log").write_text("f_khz = 500\ncpu_s = 41.5\n")
     found = profile.bench_profile(profile.point_folder(tmp_path, "cutoff", "tt"))
     assert found["runs"] == 3
+    assert found["spice_cpu_s"] == pytest.approx(34.5)
     assert found["cpu_s"] == 41.5
     assert found["accepted"] == 8000
     assert found["periods"] == pytest.approx(46)
