@@ -15,6 +15,7 @@ VDDL vddl 0 {vdd}
 IB vdd ibias 10u
 RIB vdd ibias 1Meg
 
+.include $ROOT/benches/include/clock.inc
 .include $ROOT/benches/include/generator_inputs.inc
 XGEN clk rst_n code0 code1 code2 code3 duty vddl 0 duty_gen_cells
 

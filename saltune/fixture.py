@@ -19,13 +19,15 @@ def supplies(vdd):
     ]
 
 
+# The oscillator's edges fall 0.1 ns after each slot start, where the 0.2 ns
+# ramps of the analog clock crossed vdd/2.
+CLOCK_PHASE_DEG = 180 - 360 * 0.1e-9 / CLOCK_PERIOD
+
+
 def generator_inputs(code, vdd, reset_release=20e-9):
-    """160 MHz clock through 50 Ohm with 0.2 ns edges, reset and the code pins."""
+    """Reset and the code pins."""
     lines = [
         "* GENERATOR INPUTS",
-        f"VCLK clks 0 PULSE(0 {vdd:g} 0 0.2n 0.2n {CLOCK_PERIOD / 2 - 0.2e-9:.4g} {CLOCK_PERIOD:.4g})",
-        f"RCLK clks clk {CLOCK_OHMS}",
-        "CCLK clk 0 5f",
         f"VRST rst_n 0 PWL(0 0 {reset_release:.6g} 0 {reset_release + 0.2e-9:.6g} {vdd:g})",
     ]
     for bit in range(4):
@@ -34,15 +36,22 @@ def generator_inputs(code, vdd, reset_release=20e-9):
 
 
 def generator(code, vdd, reset_release=20e-9):
-    """The duty generator in Icarus and its bridge into the kit's buf_4,
-    which the design itself contains."""
+    """The duty generator in Icarus, clocked by a digital 160 MHz oscillator,
+    and its bridge into the kit's buf_4, which the design itself contains."""
     if not GENERATOR.exists():
         raise FileNotFoundError(f"{GENERATOR} is missing; run make logic")
     lines = generator_inputs(code, vdd, reset_release)
     lines += [
+        "* CLOCK",
+        # Only the generator's RTL takes the clock, so it stays digital: an
+        # analog clock through a bridge puts a breakpoint at each of its corners.
+        "VOSC osc_control 0 0",
+        "AOSC osc_control clk_d clock_160m",
+        f".model clock_160m d_osc(cntl_array=[-1 1] freq_array=[{1 / CLOCK_PERIOD:.6g} {1 / CLOCK_PERIOD:.6g}] "
+        f"duty_cycle=0.5 init_phase={CLOCK_PHASE_DEG:.6g} rise_delay=1p fall_delay=1p)",
         "* DUTY GENERATOR",
         # Icarus takes a vector port most significant bit first
-        "AIN [clk rst_n code3 code2 code1 code0] [clk_d rst_d c3_d c2_d c1_d c0_d] adc_in",
+        "AIN [rst_n code3 code2 code1 code0] [rst_d c3_d c2_d c1_d c0_d] adc_in",
         f".model adc_in adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p)",
         "AGEN [clk_d rst_d c3_d c2_d c1_d c0_d] [duty_d] duty_gen",
         f'.model duty_gen d_cosim simulation="ivlng" sim_args=["{GENERATOR}"] delay=1p',

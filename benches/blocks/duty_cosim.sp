@@ -17,10 +17,16 @@ Vbuf vddbuf 0 {vsup}
 Vblk vddblk 0 {vsup}
 Vcm vcm 0 {vsup/2}
 
-* CLOCK, RESET AND CODE PINS
-Vclk clksrc 0 pulse(0 {vsup} 1n 0.2n 0.2n 2.925n 6.25n)
-Rclk clksrc clk 50
-Cclk clk 0 5f
+* CLOCK
+* A digital oscillator straight into d_cosim, with its edges where a pulse
+* delayed by 1 ns with 0.2 ns ramps would cross vsup/2 (1.1 ns, then every
+* 3.125 ns; init_phase = 360 x (1 - 4.225 / 6.25) deg). Low before 1.1 ns
+* made no difference, since reset holds until 12 ns.
+Vosc osc_control 0 0
+Aosc osc_control clk_d clock_160m
+.model clock_160m d_osc(cntl_array=[-1 1] freq_array=[160e6 160e6] duty_cycle=0.5 init_phase=116.64 rise_delay=1p fall_delay=1p)
+
+* RESET AND CODE PINS
 Vrst rst_n 0 pwl(0 0 12n 0 12.2n {vsup})
 Vc0 code0 0 {c0*vsup}
 Vc1 code1 0 {c1*vsup}
@@ -30,9 +36,9 @@ Vc3 code3 0 {c3*vsup}
 * LOGIC
 * The bridges get 1 ps delays because their 1 ns default would shift every edge.
 * The input bridge has one threshold: a band between in_low and in_high gives
-* an unknown state on every clock edge, which Icarus counts as a second posedge.
+* an unknown state on every edge, which Icarus counts as a second posedge.
 * d_cosim fills a vector port from its most significant bit, so code3 comes first.
-Ain [clk rst_n code0 code1 code2 code3] [clk_d rst_n_d code0_d code1_d code2_d code3_d] to_logic
+Ain [rst_n code0 code1 code2 code3] [rst_n_d code0_d code1_d code2_d code3_d] to_logic
 .model to_logic adc_bridge in_low={vsup/2} in_high={vsup/2} rise_delay=1p fall_delay=1p
 Alogic [clk_d rst_n_d code3_d code2_d code1_d code0_d] [duty_d] duty_gen
 .model duty_gen d_cosim simulation="ivlng" sim_args=["build/logic/duty_gen.vvp"]

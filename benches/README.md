@@ -30,10 +30,17 @@ The decks under blocks/ are the block benches of the design phase, run by hand o
 |---|---|
 | include/core.inc | the kit's standard cells, every block of circuits/ and the levels above them (sw2r, int1, int2, saltune_core) |
 | include/supplies.inc | VDD at {vdd}, the 10 uA bias current into ibias and its 1 MOhm shunt |
-| include/generator_inputs.inc | the 160 MHz clock through 50 Ohm with 0.2 ns edges, reset released at {reset_release}, the code pins from {code} |
-| include/generator.inc | the input and output bridges with 1 ps delays around the generator's d_cosim instance; the deck gives the d_cosim model, since it names a file under $ROOT |
+| include/generator_inputs.inc | reset released at {reset_release}, the code pins from {code} |
+| include/generator.inc | the digital 160 MHz oscillator, and the input and output bridges with 1 ps delays around the generator's d_cosim instance; the deck gives the d_cosim model, since it names a file under $ROOT |
+| include/clock.inc | the 160 MHz clock through 50 Ohm with 0.2 ns edges, for the generator as kit cells |
 | include/filter.inc | the core as XDUT, the 100 Ohm source resistors from inp_s and inn_s, and the 2 pF loads |
 | include/nodesets.inc | loop nodes at mid supply and the phases as reset holds them |
+
+## Clocks
+
+Where the generator runs as its RTL through d_cosim, the 160 MHz clock comes from an XSPICE digital oscillator (d_osc) that feeds d_cosim directly, and only reset and the code pins pass through the input bridge. This holds for filter_step, hd3, startup and restart, for every deck that the command benches write through fixture.generator (ramp evaluations at a code, the trims, the whole-filter runs of filter_sine, alias and the model bench), and for blocks/duty_cosim.sp. An analog clock would reach only the bridge's ideal threshold there, while its two 0.2 ns ramps a cycle put 64 breakpoints into every switching period. The oscillator's edges fall 0.1 ns after each slot start, exactly where the analog ramps crossed vdd/2, so the phases keep their timing.
+
+The analog clock through 50 Ohm with 0.2 ns edges (include/clock.inc) stays where the generator is the kit's cells (power.sp, power_blocks.sp), since their transistors take its real edges.
 
 ## Running a deck by hand
 
