@@ -155,6 +155,13 @@ def collisions(frequencies, targets, spacing, tolerance=1.0):
     return found
 
 
+def product_bins(blockers, window):
+    """Even bins from the second up to the one above the highest fold, where
+    second-order products land, in Hz."""
+    highest = max(blocker.fold_bin(window) for blocker in blockers)
+    return tuple(n / window for n in range(2, highest + 2, 2))
+
+
 def check_plan(blockers, spacing, window):
     """Refuse a set of blockers whose folds share a bin, reach another
     blocker's bin, or meet a sum or difference of two tones of the same run

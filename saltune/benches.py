@@ -23,7 +23,8 @@ def trimmed(corner):
     found = {}
 
     def measure(code):
-        found[code] = rampslope.evaluate(corner, code, TRIM_TEMP, TRIM_VDD, tag=f"trim_code{code}")
+        found[code] = rampslope.evaluate(corner, code, TRIM_TEMP, TRIM_VDD, tag=f"trim_code{code}",
+                                         schedule=rampslope.CUTOFF_SCHEDULE)
         return found[code]["f3db"]
 
     code, f_code, _ = trim.binary_search_code(measure, TARGET, bits=4)
@@ -33,7 +34,7 @@ def trimmed(corner):
 def code_range(corner):
     cutoffs = []
     for code in range(CODES):
-        result = rampslope.evaluate(corner, code, tag=f"code{code}")
+        result = rampslope.evaluate(corner, code, tag=f"code{code}", schedule=rampslope.CUTOFF_SCHEDULE)
         cutoffs.append(result["f3db"])
         say(f"f_code{code}_khz", result["f3db"] / 1e3)
     largest, smallest = levels.code_steps_pct(cutoffs)
@@ -43,7 +44,7 @@ def code_range(corner):
 
 def cutoff(corner):
     code, rates = trimmed(corner)
-    now = rampslope.evaluate(corner, code, tag="measure")
+    now = rampslope.evaluate(corner, code, tag="measure", schedule=rampslope.CUTOFF_SCHEDULE)
     report = trim.trim_report(code, rates["f3db"], now["f3db"], TARGET)
     say("f_khz", now["f3db"] / 1e3)
     say("code", code)
@@ -399,6 +400,28 @@ def model_records(corner):
             say(f"code{code}_clock{round(100 * duty)}_f3db_khz", cutoff / 1e3)
 
 
+WINDOW_POINTS = (("code8", 8, None), ("code10", 10, None), ("level0", None, 0), ("level64", None, 32))
+
+
+def ramp_windows(corner):
+    """Rates and cutoff under the short schedule of the cutoff benches against
+    the full one, at an odd and an even level of the generator and at both
+    ends of the duty."""
+    worst = 0.0
+    for label, code, half_slots in WINDOW_POINTS:
+        full = rampslope.evaluate(corner, code, tag=f"full_{label}", half_slots=half_slots)
+        short = rampslope.evaluate(corner, code, tag=f"short_{label}", half_slots=half_slots,
+                                   schedule=rampslope.CUTOFF_SCHEDULE)
+        say(f"full_{label}_khz", full["f3db"] / 1e3)
+        say(f"short_{label}_khz", short["f3db"] / 1e3)
+        for branch in ("r3", "rq", "r2", "f3db"):
+            say(f"{label}_{branch}_change_pct", 100 * (short[branch] / full[branch] - 1))
+        worst = max(worst, abs(100 * (short["f3db"] / full["f3db"] - 1)))
+    for name, schedule in (("full", rampslope.SCHEDULE), ("short", rampslope.CUTOFF_SCHEDULE)):
+        say(f"{name}_periods", schedule.bounds(len(rampslope.INT1))[0] / fixture.PERIOD)
+    say("max_f3db_change_pct", worst)
+
+
 LOAD_POINTS = (("level0", None, 0), ("code8", 8, None), ("level64", None, 32))
 
 
@@ -439,7 +462,6 @@ ALIAS_WORST_OF = ("fclk", "2fclk", "3fclk", "5mhz")
 ALIAS_LINES_HZ = 5e6        # odd levels repeat every two periods
 ALIAS_AMPLITUDE = 0.05      # peak, differential, each tone
 ALIAS_START, ALIAS_WINDOW = 3e-6, 20e-6
-ALIAS_PRODUCT_BINS = tuple(round(n / ALIAS_WINDOW) for n in range(2, 11, 2))    # 100 to 500 kHz
 
 
 def _switching_periods(data, vdd, start, stop):
@@ -495,7 +517,7 @@ def alias_folds(corner):
     # Largest second-order product, against the in-band response at the
     # lowest fold, to show that the odd fold bins need no correction.
     product = max(alias.peak(blocked["time"], blocked["vout"], frequency, start, stop, blocked_tones)
-                  for frequency in ALIAS_PRODUCT_BINS)
+                  for frequency in alias.product_bins(ALIAS_BLOCKERS, ALIAS_WINDOW))
     lowest = int(np.argmin(reference_tones))
     say("products_db", -20 * np.log10(product / max(inputs) / gains[lowest]))
     say("worst_db", worst)
@@ -503,7 +525,7 @@ def alias_folds(corner):
 
 BENCHES = {"alias": alias_folds, "code_range": code_range, "cutoff": cutoff, "filter_sine": filter_sine,
            "loop": loop, "int2_loop": int2_loop, "sw2r_ratio": sw2r_ratio,
-           "noise": noise, "level_cutoffs": level_cutoffs, "ramp_load": ramp_load,
+           "noise": noise, "level_cutoffs": level_cutoffs, "ramp_load": ramp_load, "ramp_windows": ramp_windows,
            "int1_edges": int1_edges,
            "model": model, "model_records": model_records}
 FIXED_CODE = {"filter_sine"}

@@ -30,8 +30,8 @@ def window_slope(t, v, t_start, t_stop, period=None):
     The fit is taken in continuous time on the linearly interpolated trace, so
     the dense time points that ngspice writes around switching edges carry no
     extra weight. With period given, v is first averaged over one period,
-    which removes a periodic ripple exactly, and the window must hold at least
-    two periods.
+    which removes a periodic ripple exactly, and the window must be longer
+    than one period.
     """
     t, v = _trace(t, v)
     if not t_stop > t_start:
@@ -49,9 +49,10 @@ def window_slope(t, v, t_start, t_stop, period=None):
     else:
         if not period > 0:
             raise ValueError(f"period must be positive, got {period!r}")
-        # A window of exactly two periods can come out a rounding error short.
-        if t_stop - t_start < 2 * period * (1 - 1e-9):
-            raise ValueError(f"window of {t_stop - t_start:g} s is shorter than two periods of {period:g} s")
+        # The running average of a linear ramp is linear, so any span of it
+        # gives the slope exactly; one period or less leaves nothing to fit.
+        if t_stop - t_start <= period * (1 + 1e-9):
+            raise ValueError(f"window of {t_stop - t_start:g} s is not longer than one period of {period:g} s")
         grid = np.linspace(t_start, t_stop - period, GRID_POINTS)
         values = (_running_integral(t, v, grid + period) - _running_integral(t, v, grid)) / period
 

@@ -1,17 +1,35 @@
 """Branch conductances of both integrators from ramp slopes, at one code."""
 
 import re
+from dataclasses import dataclass
 
 from . import biquad, fixture, ramp, spice, wrdata
 
 STEP = 0.1                  # differential step, V
-SETTLE = 3                  # periods before the first window
-WINDOW = 5                  # periods per half window; the first is skipped
-# An odd level alternates n and n+1 half slots, so the slope repeats every
-# two periods. Each fit spans four periods on a running average of two, so
-# that ripple drops out. A fit over three periods read odd levels up to 0.5%
-# low.
-AVERAGE = 2                 # periods per running average
+
+
+@dataclass(frozen=True)
+class Schedule:
+    """Step schedule of a ramp evaluation, in switching periods."""
+    settle: float = 3       # before the first half window
+    window: float = 5       # each half window
+    skip: float = 1         # after each step, before the fit
+    # An odd level alternates n and n+1 half slots, so the slope repeats every
+    # two periods. The fit runs on a running average over that repeat, which
+    # removes the ripple exactly. A fit over three periods with no average
+    # read odd levels up to 0.5% low.
+    average: int = 2
+
+    def bounds(self, index):
+        start = (self.settle + index * self.window) * fixture.PERIOD
+        return start, start + self.window * fixture.PERIOD
+
+
+SCHEDULE = Schedule()
+# The trims, code_range and cutoff read only the cutoff, which this schedule
+# gives within 0.01% of the full one at odd and even levels (the ramp_windows
+# record). The model's ramp testbench keeps the full schedule.
+CUTOFF_SCHEDULE = Schedule(settle=2, window=3.5, skip=1, average=2)
 
 # Half windows, in periods from the start: branch, sign.
 INT1 = [("r3", +1), ("r3", -1), ("rq", +1), ("rq", -1)]
@@ -66,19 +84,14 @@ def next_stage(vcm):
     return lines
 
 
-def _bounds(index):
-    start = (SETTLE + index * WINDOW) * fixture.PERIOD
-    return start, start + WINDOW * fixture.PERIOD
-
-
-def deck(corner, code, temp=None, vdd=None, half_slots=None, loaded=True, int1=INT1):
+def deck(corner, code, temp=None, vdd=None, half_slots=None, loaded=True, int1=INT1, schedule=SCHEDULE):
     vdd = corner.vdd if vdd is None else vdd
     vcm = vdd / 2
-    stop = _bounds(len(int1))[0]
+    stop = schedule.bounds(len(int1))[0]
     levels = {"rin": [], "r3": [], "rq": [], "r2": []}
-    for schedule in (int1, INT2):
-        for index, (branch, sign) in enumerate(schedule):
-            start, end = _bounds(index)
+    for windows in (int1, INT2):
+        for index, (branch, sign) in enumerate(windows):
+            start, end = schedule.bounds(index)
             levels[branch] += [(start, sign * STEP), (end, 0.0)]
     for branch in levels:
         merged = []
@@ -128,27 +141,28 @@ def deck(corner, code, temp=None, vdd=None, half_slots=None, loaded=True, int1=I
     return "\n".join(lines) + "\n"
 
 
-def rates(data, int1=INT1):
+def rates(data, int1=INT1, schedule=SCHEDULE):
     """G/C of R3 and RQ (int1) and R2 (int2), and of Rin where int1's
-    schedule drives it, 1/s, from the written ramps."""
+    windows drive it, 1/s, from the written ramps."""
     time = data["time"]
     slopes = {}
-    for vector, schedule in (("d1", int1), ("d2", INT2)):
-        for index, (branch, sign) in enumerate(schedule):
-            start, end = _bounds(index)
-            slope = ramp.window_slope(time, data[vector], start + fixture.PERIOD, end,
-                                      period=AVERAGE * fixture.PERIOD)
+    for vector, windows in (("d1", int1), ("d2", INT2)):
+        for index, (branch, sign) in enumerate(windows):
+            start, end = schedule.bounds(index)
+            slope = ramp.window_slope(time, data[vector], start + schedule.skip * fixture.PERIOD, end,
+                                      period=schedule.average * fixture.PERIOD)
             slopes[(branch, sign)] = slope
     branches = [branch for branch, sign in int1 + INT2 if sign > 0]
     return {branch: ramp.g_over_c(slopes[(branch, +1)], slopes[(branch, -1)], STEP) for branch in branches}
 
 
-def evaluate(corner, code, temp=None, vdd=None, tag=None, half_slots=None, loaded=True, int1=INT1):
+def evaluate(corner, code, temp=None, vdd=None, tag=None, half_slots=None, loaded=True, int1=INT1,
+             schedule=SCHEDULE):
     """Run one ramp evaluation; return the rates and the cutoff in Hz."""
     name = tag or f"ramp_code{code}"
     workdir = corner.workdir / name
-    spice.run(deck(corner, code, temp, vdd, half_slots, loaded, int1), workdir, name)
+    spice.run(deck(corner, code, temp, vdd, half_slots, loaded, int1, schedule), workdir, name)
     data = wrdata.read_wrdata(workdir / "ramp.txt")
-    found = rates(data, int1)
+    found = rates(data, int1, schedule)
     found["f3db"] = biquad.f3db(found["r3"], found["rq"], found["r2"])
     return found

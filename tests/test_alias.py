@@ -65,6 +65,27 @@ def test_products():
     assert (9.9e6, 20.2e6, -1, 300e3) in alias.collisions(even, [100e3, 200e3, 300e3, 400e3, 500e3], 5e6)
 
 
+def test_plan_of_the_bench():
+    benches.alias.check_plan(benches.ALIAS_BLOCKERS, benches.ALIAS_LINES_HZ, benches.ALIAS_WINDOW)
+    assert alias.product_bins(benches.ALIAS_BLOCKERS, WINDOW) == pytest.approx([100e3, 200e3, 300e3, 400e3, 500e3])
+
+
+def test_plan_with_folds_above_the_band():
+    # Four slices whose extra half slots rotate over four periods leave lines
+    # at multiples of 2.5 MHz; their blockers fold onto 550 to 750 kHz.
+    rotated = benches.ALIAS_BLOCKERS + (
+        alias.Blocker("7p5mhz", 7.5e6, 550e3),
+        alias.Blocker("17p5mhz", 17.5e6, -650e3),
+        alias.Blocker("25mhz", 25e6, 750e3),
+    )
+    alias.check_plan(rotated, 2.5e6, WINDOW)
+    assert max(alias.product_bins(rotated, WINDOW)) == pytest.approx(800e3)
+    with pytest.raises(ValueError, match="folds onto"):
+        alias.check_plan(rotated, 5e6, WINDOW)
+    with pytest.raises(ValueError, match="not distinct"):
+        alias.check_plan(rotated + (alias.Blocker("32p5mhz", 32.5e6, -550e3),), 2.5e6, WINDOW)
+
+
 def test_garbled_input(record):
     t, v = record
     stop = START + WINDOW

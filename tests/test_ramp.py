@@ -86,8 +86,8 @@ def test_bad_window():
         window_slope(t, v, 0.41e-6, 0.49e-6)
     with pytest.raises(ValueError, match="monotonic"):
         window_slope(t[::-1], v, 0.1e-6, 0.9e-6)
-    with pytest.raises(ValueError, match="two periods"):
-        window_slope(t, v, 0.1e-6, 0.9e-6, period=0.5e-6)
+    with pytest.raises(ValueError, match="one period"):
+        window_slope(t, v, 0.1e-6, 0.6e-6, period=0.5e-6)
     with pytest.raises(ValueError, match="NaN"):
         window_slope(t, np.where(t > 0.5e-6, np.nan, v), 0.1e-6, 0.9e-6)
     with pytest.raises(ValueError, match="length"):

@@ -10,11 +10,12 @@ PERIOD = fixture.PERIOD
 HALF_SLOT = PERIOD / 32
 
 
-def record(half_slots_by_period, shift=0.0, offset=0.0):
-    """Both integrators' differential outputs under the bench's step schedule,
-    with one branch whose R1 share follows the given half slots period after
-    period, the periods starting shift seconds late."""
-    stop = rampslope._bounds(len(rampslope.INT1))[0]
+def record(half_slots_by_period, shift=0.0, offset=0.0, schedule=None):
+    """Both integrators' differential outputs under a step schedule (the
+    bench's by default), with one branch whose R1 share follows the given
+    half slots period after period, the periods starting shift seconds late."""
+    schedule = schedule or rampslope.SCHEDULE
+    stop = schedule.bounds(len(rampslope.INT1))[0]
     edges, conductance = [], []
     for period in range(-1, round(stop / PERIOD) + 1):
         start = period * PERIOD + shift
@@ -26,10 +27,10 @@ def record(half_slots_by_period, shift=0.0, offset=0.0):
     index = np.searchsorted(edges, t[:-1], side="right") - 1
     g = np.array(conductance)[index]
     data = {"time": t}
-    for vector, schedule in (("d1", rampslope.INT1), ("d2", rampslope.INT2)):
+    for vector, windows in (("d1", rampslope.INT1), ("d2", rampslope.INT2)):
         drive = np.zeros(len(t) - 1)
-        for number, (_, sign) in enumerate(schedule):
-            start, end = rampslope._bounds(number)
+        for number, (_, sign) in enumerate(windows):
+            start, end = schedule.bounds(number)
             drive[(t[:-1] >= start) & (t[:-1] < end)] = sign * rampslope.STEP
         slope = (-g * drive + offset) / C
         data[vector] = np.concatenate(([0.0], np.cumsum(slope * np.diff(t))))
@@ -49,10 +50,28 @@ def test_rates_of_alternating_levels(pattern, shift):
         assert found[branch] == pytest.approx(mean_rate(pattern), rel=2e-4)
 
 
+@pytest.mark.parametrize("pattern", [(13, 14), (1, 0), (16,)])
+@pytest.mark.parametrize("shift", [0.0, 65e-9])
+def test_short_schedule_of_the_cutoff_benches(pattern, shift):
+    schedule = rampslope.CUTOFF_SCHEDULE
+    found = rampslope.rates(record(pattern, shift, offset=2e-3 / R1, schedule=schedule), schedule=schedule)
+    for branch in ("r3", "rq", "r2"):
+        assert found[branch] == pytest.approx(mean_rate(pattern), rel=2e-4)
+
+
+@pytest.mark.parametrize("pattern", [(7, 7, 7, 8), (1, 0, 0, 1)])
+def test_four_period_rotation_on_five_period_windows(pattern):
+    # A pattern that repeats every four periods, averaged over its repeat,
+    # still fits inside today's five-period half windows.
+    schedule = rampslope.Schedule(settle=3, window=5, skip=0.5, average=4)
+    found = rampslope.rates(record(pattern, 20e-9, schedule=schedule), schedule=schedule)
+    for branch in ("r3", "rq", "r2"):
+        assert found[branch] == pytest.approx(mean_rate(pattern), rel=2e-4)
+
+
 def test_three_period_fit_reads_odd_levels_wrong(monkeypatch):
-    monkeypatch.setattr(rampslope, "WINDOW", 4)
-    monkeypatch.setattr(rampslope, "AVERAGE", 1)
-    wrong = rampslope.rates(record((13, 14)))["r2"]
+    monkeypatch.setattr(rampslope, "SCHEDULE", rampslope.Schedule(window=4, average=1))
+    wrong = rampslope.rates(record((13, 14)), schedule=rampslope.SCHEDULE)["r2"]
     assert abs(wrong / mean_rate((13, 14)) - 1) > 3e-3
 
 
@@ -65,7 +84,7 @@ def test_missing_vector():
 
 def test_short_record():
     data = record((16,))
-    short = data["time"] < rampslope._bounds(len(rampslope.INT1) - 1)[0]
+    short = data["time"] < rampslope.SCHEDULE.bounds(len(rampslope.INT1) - 1)[0]
     with pytest.raises(ValueError, match="outside"):
         rampslope.rates({name: values[short] for name, values in data.items()})
 
