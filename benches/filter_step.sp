@@ -12,7 +12,7 @@ saltune step response at code 8: step gain, offsets and start-up lines
 .include $ROOT/benches/include/supplies.inc
 .include $ROOT/benches/include/generator_inputs.inc
 .include $ROOT/benches/include/generator.inc
-.model duty_gen d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/duty_gen.vvp"] delay=1p
+.model duty_gen d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/duty_gen.vvp"] delay=1.5n
 .include $ROOT/benches/include/filter.inc
 
 * SOURCES

@@ -14,7 +14,7 @@ saltune HD3 at code 8 for a 0.2 V differential sine at 125 kHz
 .include $ROOT/benches/include/supplies.inc
 .include $ROOT/benches/include/generator_inputs.inc
 .include $ROOT/benches/include/generator.inc
-.model duty_gen d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/duty_gen.vvp"] delay=1p
+.model duty_gen d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/duty_gen.vvp"] delay=1.5n
 .include $ROOT/benches/include/filter.inc
 
 * SOURCES

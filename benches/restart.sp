@@ -13,7 +13,7 @@ saltune restart at code 8: inputs held at 0 V for 2 us and released
 .include $ROOT/benches/include/supplies.inc
 .include $ROOT/benches/include/generator_inputs.inc
 .include $ROOT/benches/include/generator.inc
-.model duty_gen d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/duty_gen.vvp"] delay=1p
+.model duty_gen d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/duty_gen.vvp"] delay=1.5n
 .include $ROOT/benches/include/filter.inc
 
 * SOURCES

@@ -19,7 +19,7 @@ RIB vdd ibias 1Meg
 
 .include $ROOT/benches/include/generator_inputs.inc
 .include $ROOT/benches/include/generator.inc
-.model duty_gen d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/duty_gen.vvp"] delay=1p
+.model duty_gen d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/duty_gen.vvp"] delay=1.5n
 .include $ROOT/benches/include/filter.inc
 
 * SOURCES

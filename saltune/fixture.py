@@ -19,9 +19,15 @@ def supplies(vdd):
     ]
 
 
-# The oscillator's edges fall 0.1 ns after each slot start, where the 0.2 ns
-# ramps of the analog clock crossed vdd/2.
-CLOCK_PHASE_DEG = 180 - 360 * 0.1e-9 / CLOCK_PERIOD
+# d_cosim cannot take back a time step. An output that lands behind the
+# analog solution truncates the step, and a retry that falls further back
+# leaves Icarus ahead of ngspice ("time reversal in Icarus Shim VPI"). The
+# generator's outputs are therefore delayed by more than the longest time step
+# of any bench (1 ns), and the clock runs early by the same amount less the
+# old 1 ps, so the duty edges keep the times that the analog clock gave them
+# (its 0.2 ns ramps crossed vdd/2 0.1 ns after each slot start).
+GENERATOR_DELAY = 1.5e-9
+CLOCK_PHASE_DEG = 180 - 360 * (0.1e-9 + 1e-12 - GENERATOR_DELAY) / CLOCK_PERIOD
 
 
 def generator_inputs(code, vdd, reset_release=20e-9):
@@ -48,13 +54,13 @@ def generator(code, vdd, reset_release=20e-9):
         "VOSC osc_control 0 0",
         "AOSC osc_control clk_d clock_160m",
         f".model clock_160m d_osc(cntl_array=[-1 1] freq_array=[{1 / CLOCK_PERIOD:.6g} {1 / CLOCK_PERIOD:.6g}] "
-        f"duty_cycle=0.5 init_phase={CLOCK_PHASE_DEG:.6g} rise_delay=1p fall_delay=1p)",
+        f"duty_cycle=0.5 init_phase={CLOCK_PHASE_DEG:.8g} rise_delay=1p fall_delay=1p)",
         "* DUTY GENERATOR",
         # Icarus takes a vector port most significant bit first
         "AIN [rst_n code3 code2 code1 code0] [rst_d c3_d c2_d c1_d c0_d] adc_in",
         f".model adc_in adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p)",
         "AGEN [clk_d rst_d c3_d c2_d c1_d c0_d] [duty_d] duty_gen",
-        f'.model duty_gen d_cosim simulation="ivlng" sim_args=["{GENERATOR}"] delay=1p',
+        f'.model duty_gen d_cosim simulation="ivlng" sim_args=["{GENERATOR}"] delay={GENERATOR_DELAY:g}',
         "AOUT [duty_d] [duty] dac_out",
         # The generator's output is unknown until its first clock edge, so the
         # operating point takes it as low, the level that reset holds.

@@ -38,7 +38,7 @@ The decks under blocks/ are the block benches of the design phase, run by hand o
 
 ## Clocks
 
-Where the generator runs as its RTL through d_cosim, the 160 MHz clock comes from an XSPICE digital oscillator (d_osc) that feeds d_cosim directly, and only reset and the code pins pass through the input bridge. This holds for filter_step, hd3, startup and restart, for every deck that the command benches write through fixture.generator (ramp evaluations at a code, the trims, the whole-filter runs of filter_sine, alias and the model bench), and for blocks/duty_cosim.sp. An analog clock would reach only the bridge's ideal threshold there, while its two 0.2 ns ramps a cycle put 64 breakpoints into every switching period. The oscillator's edges fall 0.1 ns after each slot start, exactly where the analog ramps crossed vdd/2, so the phases keep their timing.
+Where the generator runs as its RTL through d_cosim, the 160 MHz clock comes from an XSPICE digital oscillator (d_osc) that feeds d_cosim directly, and only reset and the code pins pass through the input bridge. This holds for filter_step, hd3, startup and restart, for every deck that the command benches write through fixture.generator (ramp evaluations at a code, the trims, the whole-filter runs of filter_sine, alias and the model bench), and for blocks/duty_cosim.sp. An analog clock would reach only the bridge's ideal threshold there, while its two 0.2 ns ramps a cycle put 64 breakpoints into every switching period. d_cosim cannot take a time step back, so the generator's outputs are delayed by 1.5 ns, longer than the 1 ns longest step of every deck: an output that landed behind the analog solution would truncate the step, and a retry that fell further back left Icarus ahead of ngspice, which the shim reports as an error (doc/failures/cosim-time-reversal.md). The oscillator runs 1.499 ns early in exchange, so every duty edge falls exactly where the analog clock with its 1 ps bridge put it.
 
 The analog clock through 50 Ohm with 0.2 ns edges (include/clock.inc) stays where the generator is the kit's cells (power.sp, power_blocks.sp), since their transistors take its real edges.
 
