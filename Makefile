@@ -145,13 +145,15 @@ response-plot: venv
 # BENCH PROFILE
 # One run of every simulated bench of CI at tt, 27 C and 1.8 V, side by
 # side, and the table of their CPU, time points per switching period and
-# matrix load share (benches/README.md).
-PROFILE_OUT := build/records/profile
+# matrix load share (benches/README.md). signoff sim exits non-zero on a
+# missed row (alias is open), so make goes on; a bench that did not run
+# leaves no log, and the table then fails.
+PROFILE_OUT ?= build/records/profile
 PROFILE_BENCHES := alias code_range cutoff model noise filter_sine hd3 startup restart filter_step power loop sw2r
 profile: venv logic layout
-	signoff sim signoff/saltune.toml $(PROFILE_BENCHES) --corner tt --at temp=27 --at vdd=1.8 --samples 0 \
+	-signoff sim signoff/saltune.toml $(PROFILE_BENCHES) --corner tt --at temp=27 --at vdd=1.8 --samples 0 \
 	  -j 8 --out $(PROFILE_OUT)/saltune
-	signoff sim signoff/int2.toml int2_loop --corner tt --out $(PROFILE_OUT)/int2
+	-signoff sim signoff/int2.toml int2_loop --corner tt --out $(PROFILE_OUT)/int2
 	$(PYTHON) -m saltune.profile $(PROFILE_OUT)/saltune/spec $(PROFILE_BENCHES) --point tt
 	$(PYTHON) -m saltune.profile $(PROFILE_OUT)/int2/spec int2_loop --point tt | tail -n 1
 

@@ -21,7 +21,7 @@ Both runs last 23 us and are read over the 20 us after 3 us. saltune/alias.py ta
 
 The fold figure of a blocker is the output at its fold frequency over the blocker at the filter's input pins, against output over input of the reference tone at that frequency, in dB, printed as an attenuation (40 means 40 dB below the in-band response). worst_db is the smallest of those marked above, the blockers up to 30 MHz and the 5 MHz alternation. 4fclk is printed for reference only. The bench also prints each fold frequency, the in-band gain there and the trimmed code.
 
-We moved the folds from multiples of 100 kHz in a 10 us window to odd multiples of 50 kHz in a 20 us window. With folds at 100 to 500 kHz, most sums and differences of two blockers (9.9 and 20.2 MHz give 10.3 MHz, for example) fold by a multiple of 5 MHz onto another blocker's bin. With folds at odd multiples of 50 kHz, every such product falls on an even multiple, which no fold bin is. alias.check_plan refuses a blocker list for which this, or a blocker's own fold onto a single bin, does not hold, so the list can be extended with blockers near multiples of 2.5 MHz. The bench prints the largest output at the even bins from 100 to 500 kHz as products_db, relative to the in-band response at 50 kHz, and it read 78.8 to 84.1 dB in every run. Third-order products can still land on a fold bin, but they are far smaller again. The longer window costs 46 us of simulation in place of 26 us, so a corner takes about 900 CPU s in place of about 600 s (the trim took about 200 s and each transient about 15 s per simulated microsecond at tt).
+We moved the folds from multiples of 100 kHz in a 10 us window to odd multiples of 50 kHz in a 20 us window. With folds at 100 to 500 kHz, most sums and differences of two blockers (9.9 and 20.2 MHz give 10.3 MHz, for example) fold by a multiple of 5 MHz onto another blocker's bin. With folds at odd multiples of 50 kHz, every such product falls on an even multiple, which no fold bin is. alias.check_plan refuses a blocker list for which this, or a blocker's own fold onto a single bin, does not hold, so the list can be extended with blockers near multiples of 2.5 MHz. The bench prints the largest output at the even bins from 100 kHz up to the one above the highest fold (500 kHz today) as products_db, relative to the in-band response at 50 kHz, and it read 78.8 to 84.1 dB in every run. Third-order products can still land on a fold bin, but they are far smaller again. The longer window costs 46 us of simulation in place of 26 us, so a corner takes about 900 CPU s in place of about 600 s (the trim took about 200 s and each transient about 15 s per simulated microsecond at tt).
 
 The bench fails when the duty line does not rise once per period in either run's window, since a generator that never started would leave the branches unswitched and the folds at the numerical floor.
 
@@ -75,6 +75,14 @@ and the 5 MHz line of an odd level, whose periods differ by one half slot (1/32 
 | ff_hot, measured | | 17.34 | 18.13 | 19.95 | 22.07 | 35.20 |
 
 The measured folds agree with the coefficients within 0.75 dB, so the input branch sets them and the trimmed duty decides which line is worst. By the same formula, the worst of the first three lines lies between 11.9 and 25.3 dB at every code from 1 to 14 (codes 0 and 15 do not switch), so no trim code comes near 40 dB.
+
+## Room for the slices' lines
+
+The five blockers fill the five odd bins below 500 kHz. Interleaved slices whose extra half slots rotate over four periods leave lines at multiples of 2.5 MHz, strongest near 7.5 MHz for a round-robin rotation and near 17.5 to 25 MHz for the searched patterns of the levels that are 2 mod 4. Blockers near those lines will fold onto 550, 650 and 750 kHz, above the band. Each fold is still read against a reference tone at its own frequency in the same reference run, so the figure keeps its meaning there although both outputs are smaller. alias.check_plan accepts such a list with the slices' 2.5 MHz line spacing and refuses it with today's 5 MHz, and the product bins then run up to 800 kHz (tests/test_alias.py). No second blocker run is needed.
+
+## Cost
+
+The bench is listed first in signoff/saltune.toml, since signoff starts the benches in the order of the file and each alias run is the longest single run of CI. At 3efeaf2 it was listed last, and its seven runs of about 1,100 CPU s each ran after everything else. The generator's RTL now takes its clock from a digital oscillator (benches/README.md, section Clocks) and the trim uses the short ramp schedule, so a run costs COST_AFTER in place of 1,089 CPU s at tt (make profile, benches/README.md).
 
 ## Next
 
