@@ -82,7 +82,7 @@ The five blockers fill the five odd bins below 500 kHz. Interleaved slices whose
 
 ## Cost
 
-The bench is listed first in signoff/saltune.toml, since signoff starts the benches in the order of the file and each alias run is the longest single run of CI. At 3efeaf2 it was listed last, and its seven runs of about 1,100 CPU s each ran after everything else. The generator's RTL now takes its clock from a digital oscillator (benches/README.md, section Clocks) and the trim uses the short ramp schedule, so a run costs COST_AFTER in place of 1,089 CPU s at tt (make profile, benches/README.md).
+The bench is listed first in signoff/saltune.toml, since signoff starts the benches in the order of the file and each alias run is the longest single run of CI. At 3efeaf2 it was listed last, and its seven runs of about 1,100 CPU s each ran after everything else. The generator's RTL now takes its clock from a digital oscillator (benches/README.md, section Clocks) and the trim uses the short ramp schedule, so a run at tt costs 414 CPU s in place of 1,089 (make profile, benches/README.md).
 
 ## Next
 
