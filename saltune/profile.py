@@ -114,14 +114,28 @@ def table(root, benches, point="tt"):
     return "\n".join(rows)
 
 
+def whole_run(root, benches):
+    """CPU of every point of each bench in a whole run, summed."""
+    rows = ["| bench | points | ngspice runs | CPU s |", "|---|---|---|---|"]
+    for bench in benches:
+        folders = sorted(path for path in Path(root, bench).iterdir() if path.is_dir())
+        if not folders:
+            raise ValueError(f"{Path(root) / bench} holds no point")
+        found = [bench_profile(folder) for folder in folders]
+        rows.append(f"| {bench} | {len(found)} | {sum(item['runs'] for item in found)} | "
+                    f"{sum(item['cpu_s'] for item in found):.0f} |")
+    return "\n".join(rows)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("root", type=Path, help="the spec folder of a signoff sim run")
     parser.add_argument("benches", nargs="+")
     parser.add_argument("--point", default="tt", help="corner, or the start of a point's folder name")
+    parser.add_argument("--every-point", action="store_true", help="sum the CPU of every point instead")
     args = parser.parse_args(argv)
     try:
-        print(table(args.root, args.benches, args.point))
+        print(whole_run(args.root, args.benches) if args.every_point else table(args.root, args.benches, args.point))
     except (OSError, ValueError) as error:
         print(f"profile: {error}", file=sys.stderr)
         return 1

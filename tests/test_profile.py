@@ -70,6 +70,15 @@ def test_bench_profile_sums_runs(tmp_path):
     assert "| cutoff | 3 | 42 | 174 | 65% |" in table
 
 
+def test_whole_run_sums_every_point(tmp_path):
+    for point in ("tt", "ss_cold"):
+        write_run(tmp_path / "hd3" / point, "run", "tran 1n 1u\n")
+    assert "| hd3 | 2 | 2 | 23 |" in profile.whole_run(tmp_path, ["hd3"])
+    (tmp_path / "loop").mkdir()
+    with pytest.raises(ValueError, match="no point"):
+        profile.whole_run(tmp_path, ["loop"])
+
+
 def test_bench_without_runs_fails(tmp_path):
     (tmp_path / "hd3" / "tt").mkdir(parents=True)
     with pytest.raises(ValueError, match="no ngspice run"):

@@ -42,6 +42,43 @@ Where the generator runs as its RTL through d_cosim, the 160 MHz clock comes fro
 
 The analog clock through 50 Ohm with 0.2 ns edges (include/clock.inc) stays where the generator is the kit's cells (power.sp, power_blocks.sp), since their transistors take its real edges.
 
+## Profile
+
+`make profile` runs every simulated bench of CI once at tt, 27 C and 1.8 V, side by side on 8 cores, with int2 extracted and the other blocks as schematic, and tabulates the ngspice runs of each (saltune/profile.py). Every deck ends with `rusage all` for it, and the command benches add the line to every deck that they write. CPU is a command bench's own cpu_s (its Python, trim and every ngspice run) and, for a deck, the sum of ngspice's netlist and analysis times, which ngspice takes from getrusage. Time points are the accepted points of the transient runs over their simulated time in 100 ns switching periods, and the matrix load share is ngspice's matrix load time over its analysis time.
+
+"Before" is `make profile` on 0c4f658, which is 3efeaf2 with only the `rusage all` lines added. Its table was written by `python -m saltune.profile` by hand, because make stopped at the missed alias row. "After" is the same run on 7962b91, with the digital clock and the short ramp schedule.
+
+| bench | ngspice runs | CPU s before | CPU s after | points per 100 ns before | after | matrix load before | after |
+|---|---|---|---|---|---|---|---|
+| alias | 6 | 1089 | 414 | 670 | 268 | 67% | 66% |
+| code_range | 16 | 892 | 300 | 672 | 268 | 67% | 64% |
+| cutoff | 5 | 286 | 104 | 697 | 293 | 66% | 62% |
+| model | 7 | 330 | 260 | 540 | 340 | 67% | 64% |
+| noise | 6 | 275 | 131 | 897 | 603 | 67% | 62% |
+| filter_sine | 5 | 450 | 184 | 678 | 274 | 67% | 63% |
+| hd3 | 1 | 253 | 135 | 666 | 264 | 67% | 62% |
+| startup | 1 | 165 | 70 | 640 | 239 | 68% | 62% |
+| restart | 1 | 161 | 105 | 690 | 286 | 66% | 62% |
+| filter_step | 1 | 73 | 38 | 668 | 266 | 67% | 63% |
+| power | 1 | 300 | 310 | 1236 | 1236 | 67% | 65% |
+| loop | 2 | 32 | 25 | no transient | no transient | 45% | 42% |
+| sw2r | 1 | 0 | 1 | no transient | no transient | 23% | 3% |
+| int2_loop (signoff/int2.toml) | 2 | 14 | 16 | no transient | no transient | 43% | 45% |
+
+Matrix load is two thirds of every transient, so the cost of a time point follows the device count, and the time points per period set the rest. The analog clock's 64 breakpoints a period made up about 400 of the 670 points. power keeps the analog clock, because the generator there is kit cells, and its 0.1 ns step gives it its own 1236 points. noise's share of points comes from its phase-width deck at a 20 ps step, and model's from the model's pulse-duty ramps, which never had the generator. The loop benches and sw2r run only .ac and .op analyses, so they moved by noise alone.
+
+The trims and the code range gain about a third more from the short ramp schedule, 16 periods in place of 23 (section Ramp windows).
+
+## Ramp windows
+
+Each ramp evaluation steps every branch by +0.1 V and then -0.1 V and fits each half window's slope on a running average over the level's repeat, which is two periods for an odd level (n and n+1 half slots in turn). The running average of a linear ramp is linear, so its slope is exact over any span once the average covers a whole repeat, and the span need not grow with the repeat. tests/test_rampslope.py checks that on synthetic ramps: today's schedule and the short one read alternating levels within 0.02%, and a pattern that repeats every four periods, averaged over four, still fits in today's five-period half windows with a half-period skip. A fit without the average over the repeat reads an odd level 0.3% off.
+
+The model's ramps and the records keep the full schedule (3 periods of settling, 5-period half windows, the first period of each skipped, 23 periods). The benches that read only the cutoff (every trim, code_range and cutoff) take the short one (2 periods of settling, 3.5-period half windows, the first period skipped, 16 periods). benches/records.toml's ramp_windows runs both at an odd level (code 8, level 27), an even level (code 10, level 36) and both ends of the duty:
+
+WINDOWS_TABLE
+
+int1's ramps bend slightly with the op-amp's finite gain, since the other branches load the summing node, so R3's and RQ's rates read higher the earlier the fit sits after the step. They move together and the cutoff stays put, and the short schedule moves no cutoff of the table by more than MAX_CHANGE.
+
 ## Running a deck by hand
 
 The kit is found only through `$PDK_ROOT` and the project through `$ROOT`. ngspice expands both in `.lib` and `.include` lines and stops when one is not set ("Cannot read environmental variable"). It expands neither in the d_cosim model's `sim_args`, and lowers its case, so the decks with the generator are run from a copy in which `$ROOT` is written out, as signoff does:
