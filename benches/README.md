@@ -73,11 +73,24 @@ The trims and the code range gain about a third more from the short ramp schedul
 
 Each ramp evaluation steps every branch by +0.1 V and then -0.1 V and fits each half window's slope on a running average over the level's repeat, which is two periods for an odd level (n and n+1 half slots in turn). The running average of a linear ramp is linear, so its slope is exact over any span once the average covers a whole repeat, and the span need not grow with the repeat. tests/test_rampslope.py checks that on synthetic ramps: today's schedule and the short one read alternating levels within 0.02%, and a pattern that repeats every four periods, averaged over four, still fits in today's five-period half windows with a half-period skip. A fit without the average over the repeat reads an odd level 0.3% off.
 
-The model's ramps and the records keep the full schedule (3 periods of settling, 5-period half windows, the first period of each skipped, 23 periods). The benches that read only the cutoff (every trim, code_range and cutoff) take the short one (2 periods of settling, 3.5-period half windows, the first period skipped, 16 periods). benches/records.toml's ramp_windows runs both at an odd level (code 8, level 27), an even level (code 10, level 36) and both ends of the duty:
+The model's ramps and the records keep the full schedule (3 periods of settling, 5-period half windows, the first period of each skipped, 23 periods). The benches that read only the cutoff (every trim, code_range and cutoff) take the short one (2 periods of settling, 3.5-period half windows, the first period skipped, 16 periods). benches/records.toml's ramp_windows runs both at an odd level (code 8, level 27), an even level (code 10, level 36) and both ends of the duty. `signoff sim benches/records.toml ramp_windows --corner tt,ss_cold,ff_hot` on 0816dd7 (int2 as schematic, 27 C and 1.8 V at each corner's models; 90, 90 and 73 CPU s) gave:
 
-WINDOWS_TABLE
+| corner | point | full schedule, kHz | short schedule, kHz | cutoff change, % | R3 rate, % | RQ rate, % | R2 rate, % |
+|---|---|---|---|---|---|---|---|
+| tt | code8 | 497.04 | 497.06 | +0.0048 | +0.026 | +0.024 | +0.002 |
+| tt | code10 | 553.92 | 553.91 | -0.0025 | -0.001 | +0.000 | -0.001 |
+| tt | level0 | 327.12 | 327.12 | -0.0001 | +0.003 | +0.003 | -0.000 |
+| tt | level64 | 731.53 | 731.53 | -0.0000 | +0.015 | +0.016 | +0.000 |
+| ss_cold | code8 | 402.31 | 402.34 | +0.0055 | +0.013 | +0.010 | +0.003 |
+| ss_cold | code10 | 448.39 | 448.40 | +0.0030 | -0.003 | -0.004 | +0.002 |
+| ss_cold | level0 | 264.81 | 264.81 | -0.0001 | +0.001 | +0.001 | -0.000 |
+| ss_cold | level64 | 592.40 | 592.40 | -0.0001 | +0.007 | +0.007 | +0.000 |
+| ff_hot | code8 | 633.52 | 633.62 | +0.0157 | +0.077 | +0.066 | +0.004 |
+| ff_hot | code10 | 705.93 | 705.88 | -0.0073 | +0.018 | +0.025 | -0.002 |
+| ff_hot | level0 | 417.24 | 417.24 | -0.0001 | +0.014 | +0.015 | +0.000 |
+| ff_hot | level64 | 931.87 | 931.89 | +0.0016 | +0.073 | +0.074 | +0.001 |
 
-int1's ramps bend slightly with the op-amp's finite gain, since the other branches load the summing node, so R3's and RQ's rates read higher the earlier the fit sits after the step. They move together and the cutoff stays put, and the short schedule moves no cutoff of the table by more than MAX_CHANGE.
+int1's ramps bend slightly with the op-amp's finite gain, since the other branches load the summing node, so R3's and RQ's rates read higher the earlier the fit sits after the step (refitting the code 8 ramp of the after profile half a period earlier read both 0.2% higher). They move together, so the cutoff stays put: the short schedule moves no cutoff of the table by more than 0.016%, against the 0.1% that the cutoff rows may move.
 
 ## Running a deck by hand
 
