@@ -90,7 +90,7 @@ The model's ramps and the records keep the full schedule (3 periods of settling,
 | ff_hot | level0 | 417.24 | 417.24 | -0.0001 | +0.014 | +0.015 | +0.000 |
 | ff_hot | level64 | 931.87 | 931.89 | +0.0016 | +0.073 | +0.074 | +0.001 |
 
-int1's ramps bend slightly with the op-amp's finite gain, since the other branches load the summing node, so R3's and RQ's rates read higher the earlier the fit sits after the step (refitting the code 8 ramp of the after profile half a period earlier read both 0.2% higher). They move together, so the cutoff stays put: the short schedule moves no cutoff of the table by more than 0.016%, against the 0.1% that the cutoff rows may move.
+int1's ramps bend slightly with the op-amp's finite gain, since the other branches load the summing node, so R3's and RQ's rates read higher the earlier the fit sits after the step (refitting one ramp record of code 8 at tt with the fit half a period earlier read both 0.2% higher). They move together, so the cutoff stays put: the short schedule moves no cutoff of the table by more than 0.016%, against the 0.1% that the cutoff rows may move.
 
 ## Running a deck by hand
 
