@@ -39,7 +39,7 @@ Each bracketed resistor is a switched-2R branch (circuits/sw2r.spice). int1 and 
 
 ## Results
 
-int2 is drawn (doc/layout.md, doc/int2_layout.png): 310 x 226 um, int2.area_um2 = 70060. Every figure below comes from the CI run `bash .ci/run` on a clean clone of commit 4b4675a (2026-12-24, 8 cores, empty HOME), which runs pytest (357 tests), `make layout` and `signoff run` on signoff/int2.toml and signoff/saltune.toml at the three locked corners (tt 27 C 1.8 V; ss_cold -40 C 1.7 V with res and cap high; ff_hot 85 C 1.9 V with res and cap low). The whole run took 1714 s. signoff/int2.toml ended SIGNOFF PASS and signoff/saltune.toml SIGNOFF OPEN, with only the rows of signoff/pending failing (alias and alias_mismatch), as at 3efeaf2. Only SIGNOFF PASS is signed off. In signoff/saltune.toml every bench simulates int2's extraction (Magic, capacitance only) and every other block as its schematic (transistor-level SPICE with junction areas and estimated wire loads); signoff's own table calls that "met on the schematic", since the other blocks are not drawn. pm_int2 comes from signoff/int2.toml, with int2 extracted and int1 as schematic.
+int2 is drawn (doc/layout.md, doc/int2_layout.png): 310 x 226 um, int2.area_um2 = 70060. Every figure below comes from the CI run `bash .ci/run` on a clean clone of commit 4b4675a (2026-12-24, 8 cores, empty HOME), which runs pytest (357 tests), `make layout` and `signoff run` on signoff/int2.toml and signoff/saltune.toml at the three locked corners (tt 27 C 1.8 V; ss_cold -40 C 1.7 V with res and cap high; ff_hot 85 C 1.9 V with res and cap low). The whole run took 1714 s. A second clean-clone run of 5ed1544, which changes only docs and the profile script after 4b4675a, with a copy of shared/ beside it so that signoff's lock check ran (LOCK PASS), gave the same figure in every row and took 1745 s. signoff/int2.toml ended SIGNOFF PASS and signoff/saltune.toml SIGNOFF OPEN, with only the rows of signoff/pending failing (alias and alias_mismatch), as at 3efeaf2. Only SIGNOFF PASS is signed off. In signoff/saltune.toml every bench simulates int2's extraction (Magic, capacitance only) and every other block as its schematic (transistor-level SPICE with junction areas and estimated wire loads); signoff's own table calls that "met on the schematic", since the other blocks are not drawn. pm_int2 comes from signoff/int2.toml, with int2 extracted and int1 as schematic.
 
 The column 3efeaf2 gives each row's figure before the generator's clock became digital and the cutoff benches took the short ramp schedule (benches/README.md, sections Clocks and Ramp windows). Those figures come from the README of 3efeaf2, which quoted the CI run of b4a7481 (the circuits are the same), and the alias figures from doc/alias.md (run at 1912a1d). No row moved by more than 0.04% in frequency, 0.003 points in step, 0.004 dB in gain, 0.01 deg in phase margin or 0.02 dB in fold. hd3 and restart moved further, for the reasons under the table.
 
