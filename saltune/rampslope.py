@@ -27,7 +27,7 @@ class Schedule:
 
 SCHEDULE = Schedule()
 # The trims, code_range and cutoff read only the cutoff, which this schedule
-# gives within 0.01% of the full one at odd and even levels (the ramp_windows
+# gives within 0.02% of the full one at odd and even levels (the ramp_windows
 # record). The model's ramp testbench keeps the full schedule.
 CUTOFF_SCHEDULE = Schedule(settle=2, window=3.5, skip=1, average=2)
 
